@@ -1,0 +1,41 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := multiplier clamp reference ota pass divider
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+JOBS ?= $(shell nproc)
+CONFIGS := $(wildcard signoff/*.toml)
+PYTHON ?= python3
+
+.PHONY: all netlist sim test pytest signoff clean
+
+all: netlist
+
+# NETLISTS
+netlist: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	@test -s $@
+
+# MAIN JOB
+sim: netlist
+	signoff sim signoff/hagrect.toml chain --corner tt --samples 0 --at pav_dbm=0 --at iload=5e-6 --out build/signoff/sim
+
+# TESTS
+test: pytest signoff
+
+pytest:
+	PYTHONPATH=python $(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  start=$$(date +%s); \
+	  signoff run -j $(JOBS) $$config || exit 1; \
+	  echo "$$config: $$(( $$(date +%s) - start )) s wall time"; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,49 @@
+* hagrect output voltage against trim code
+* Run from a folder holding the leaf netlists with their .subckt lines enabled.
+
+* CORNER
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.param vdd=1.40
+.include divider.spice
+
+* DIVIDER IN AN IDEAL LOOP
+* The ideal amplifier drives VOUT until FB equals the design reference of 0.672 V.
+eloop VOUT 0 VREF FB 1e6
+vreference VREF 0 0.672
+vtrim0 TRIM0 0 0
+vtrim1 TRIM1 0 0
+vtrim2 TRIM2 0 0
+vtrim3 TRIM3 0 0
+xdivider VOUT FB TRIM0 TRIM1 TRIM2 TRIM3 0 divider
+
+* TRIM CODES 0 TO 15
+.control
+set num_threads=1
+let high = 1.40
+let code = 0
+while code < 16
+  let bit3 = floor(code/8)
+  let bit2 = floor(code/4) - 2*bit3
+  let bit1 = floor(code/2) - 4*bit3 - 2*bit2
+  let bit0 = code - 8*bit3 - 4*bit2 - 2*bit1
+  let level0 = bit0*high
+  let level1 = bit1*high
+  let level2 = bit2*high
+  let level3 = bit3*high
+  alter vtrim0 dc=$&level0
+  alter vtrim1 dc=$&level1
+  alter vtrim2 dc=$&level2
+  alter vtrim3 dc=$&level3
+  op
+  let vout_v = v(VOUT)
+  let current_na = -i(eloop)*1e9
+  echo "vout_code$&code = $&vout_v"
+  if code = 8
+    echo "divider_current_na = $&current_na"
+  end
+  destroy all
+  let code = code + 1
+end
+.endc
+.end

@@ -1,0 +1,36 @@
+* hagrect regulator with EN low
+* Run from a folder holding the leaf netlists with their .subckt lines enabled.
+
+* CORNER
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.param vdd=1.40
+.include ota.spice
+.include pass.spice
+.include divider.spice
+
+* RAIL AND BIAS
+vrail VRAIL 0 {vdd}
+vreference VREF 0 0.672
+ibias VRAIL VBN 50n
+xunit VBN VBN 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+
+* REGULATOR, TRIM CODE 8
+venable EN 0 0
+vprobe_ota VRAIL rail_ota 0
+vprobe_pass VRAIL rail_pass 0
+xota FB VREF GATE VBN EN rail_ota 0 ota
+xpass rail_pass GATE VOUT EN pass
+xdivider VOUT FB 0 0 0 VRAIL 0 divider
+rload VOUT 0 120k
+
+.control
+set num_threads=1
+op
+let disabled_ota_current_na = i(vprobe_ota)*1e9
+let disabled_pass_current_na = i(vprobe_pass)*1e9
+let disabled_gate_v = v(GATE)
+let disabled_vout_v = v(VOUT)
+print disabled_ota_current_na disabled_pass_current_na disabled_gate_v disabled_vout_v
+.endc
+.end

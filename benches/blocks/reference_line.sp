@@ -1,0 +1,28 @@
+* hagrect reference line sensitivity
+* Run from a folder holding reference.spice with its .subckt line enabled, and reference_corners.lib.
+
+* CORNER
+.lib reference_corners.lib tt
+.temp 27
+.param vdd=1.40
+.include reference.spice
+
+* REFERENCE
+vrail VRAIL 0 {vdd}
+xreference VRAIL VREF VBN 0 reference
+
+.control
+set num_threads=1
+* RAIL POINTS
+foreach rail 1.35 1.40 1.95
+  alter vrail dc=$rail
+  op
+  let vref = v(VREF)
+  let iref_na = 1e9*@m.xreference.xm1.msky130_fd_pr__nfet_01v8[id]
+  let supply_na = -1e9*i(vrail)
+  echo "line_vref_v_$rail = $&vref"
+  echo "line_iref_na_$rail = $&iref_na"
+  echo "line_supply_na_$rail = $&supply_na"
+end
+.endc
+.end

@@ -1,0 +1,28 @@
+* hagrect reference output noise
+* Run from a folder holding reference.spice with its .subckt line enabled, and reference_corners.lib.
+
+* CORNER
+.lib reference_corners.lib tt
+.temp 27
+.param vdd=1.40
+.include reference.spice
+
+* REFERENCE
+vrail VRAIL 0 {vdd} ac 1
+xreference VRAIL VREF VBN 0 reference
+cinput VREF 0 20f
+
+.control
+set num_threads=1
+* NOISE AT THE FILTER OUTPUT
+noise v(VREF) vrail dec 20 1 1meg
+* Points 40 and 60 of the sweep are 100 Hz and 1 kHz.
+let density_100_nv = 1e9*onoise_spectrum[40]
+let density_1k_nv = 1e9*onoise_spectrum[60]
+setplot noise2
+let noise_uv = 1e6*onoise_total
+echo "noise_vref_uv_rms = $&noise_uv"
+echo "noise_density_100hz_nv = $&density_100_nv"
+echo "noise_density_1khz_nv = $&density_1k_nv"
+.endc
+.end

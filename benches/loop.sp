@@ -1,0 +1,32 @@
+* hagrect regulator loop gain
+.include application.spice
+.param iload=5e-6
+
+* RAIL AND BIAS
+vrail VRAIL 0 {vdd}
+xreference VRAIL VREF VBN 0 reference
+
+* REGULATOR
+* EN is tied high and the trim code is 8 (TRIM3 high).
+xota INP VREF GATE VBN VRAIL VRAIL 0 ota
+xpass VRAIL GATE VOUT VRAIL pass
+xdivider VOUT FB 0 0 0 VRAIL 0 divider
+
+* LOOP BREAK
+* The inductor closes the loop at DC and opens it for AC, so INP carries the 1 V test signal alone.
+lbreak FB INP 1e9
+cinject INP inject 1
+vinject inject 0 dc 0 ac 1
+
+* OUTPUT LOAD
+xout VOUT 0 storage_cap
+iload VOUT 0 {iload}
+
+* LOOP GAIN
+* The loop inverts, so the phase of FB at the crossover is the phase margin.
+.save v(FB)
+.ac dec 40 1 100meg
+.meas ac ugf_hz when vdb(FB)=0
+.meas ac phase_rad find vp(FB) when vdb(FB)=0
+.meas ac pm_deg param='phase_rad*180/3.14159265'
+.end

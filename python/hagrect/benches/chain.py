@@ -1,0 +1,31 @@
+from .. import search, steady
+from . import common
+
+RUNS = 3
+DELTA = 0.01
+
+
+def chain(setting):
+    code = common.choose_trim(setting)
+    pump = common.pump_line(setting)
+    table = common.consumption(setting, code)
+    rail = search.crossing(table, pump)
+
+    for run in range(RUNS):
+        found = common.rf_run(setting, code, rail, f"chain{run}")
+        draw = search.interpolate(table, rail)
+        if steady.steady(found["rail_net"], draw, found["out_net"], setting.iload):
+            return {"vout_error_pct": common.output_error_pct(found), "trim_code": code,
+                    "rail_v": found["rail_mean"], "vout_v": found["vout_mean"]}
+
+        # Newton step on the rail's net current
+        slope = (pump(rail + DELTA) - pump(rail - DELTA)
+                 - search.interpolate(table, rail + DELTA) + search.interpolate(table, rail - DELTA)) / (2 * DELTA)
+        if slope >= 0:
+            raise common.BenchError(f"the rail's net current does not fall as the rail rises near {rail:.4g} V")
+        rail = min(max(rail - found["rail_net"] / slope, table[0][0]), table[-1][0])
+    raise steady.NotSteady(f"the rail is not steady after {RUNS} RF runs, net current {found['rail_net']:.3g} A")
+
+
+if __name__ == "__main__":
+    common.main(chain)

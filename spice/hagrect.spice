@@ -1,0 +1,17 @@
+* hagrect top level
+.subckt hagrect RF_IN VRAIL VOUT EN TRIM3 TRIM2 TRIM1 TRIM0 VSS
+
+* RECTIFIER AND PROTECTION
+xmultiplier RF_IN VRAIL VSS multiplier
+xclamp VRAIL VBN VSS clamp
+
+* BIAS AND REFERENCE
+xreference VRAIL VREF VBN VSS reference
+
+* REGULATOR
+* The pass device is a PMOS, so feedback enters the non-inverting input.
+xota FB VREF GATE VBN EN VRAIL VSS ota
+xpass VRAIL GATE VOUT EN pass
+xdivider VOUT FB TRIM0 TRIM1 TRIM2 TRIM3 VSS divider
+
+.ends hagrect

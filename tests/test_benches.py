@@ -1,0 +1,55 @@
+import pytest
+
+from hagrect import spice
+from hagrect.benches import common, startup
+
+
+def test_output_error_adds_offset_and_ripple():
+    found = {"vout_mean": 1.212, "vout_high": 1.215, "vout_low": 1.2105}
+    # 12 mV off and 3 mV of peak ripple is 15 mV of 1.20 V
+    assert common.output_error_pct(found) == pytest.approx(1.25)
+    low = {"vout_mean": 1.188, "vout_high": 1.1895, "vout_low": 1.185}
+    assert common.output_error_pct(low) == pytest.approx(1.25)
+
+
+def test_settle_time_known_answer():
+    samples = [(t * 1e-6, 0.0 if t < 40 else (1.3 if t < 60 else 1.2)) for t in range(0, 300)]
+    assert startup.settle_time(samples, (1.14, 1.26), 10e-6) == pytest.approx(49e-6)
+
+
+def test_settle_time_unsettled_fails():
+    samples = [(t * 1e-6, 1.2 if t < 200 else 1.3) for t in range(0, 300)]
+    with pytest.raises(common.BenchError):
+        startup.settle_time(samples, (1.14, 1.26), 10e-6)
+    with pytest.raises(common.BenchError):
+        startup.settle_time([], (1.14, 1.26), 10e-6)
+
+
+def test_trim_nodes_order():
+    assert common.trim_nodes(8) == "VRAIL 0 0 0"
+    assert common.trim_nodes(1) == "0 0 0 VRAIL"
+    with pytest.raises(common.BenchError):
+        common.trim_nodes(16)
+
+
+def test_setting_needs_signoff(tmp_path):
+    with pytest.raises(common.BenchError):
+        common.Setting({})
+    base = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": "27"}
+    with pytest.raises(common.BenchError):
+        common.Setting(base | {"SIGNOFF_VDD": "one"})
+    setting = common.Setting(base | {"SIGNOFF_VDD": "1.4", "SIGNOFF_PAV_DBM": "-8", "SIGNOFF_ILOAD": "1e-05"})
+    assert (setting.vdd, setting.pav_dbm, setting.iload) == (1.4, -8.0, 1e-5)
+
+
+def test_log_values_and_errors():
+    text = "rail_net = -1.5e-06 from= 2e-07 to= 3e-07\ncode3 = 1.19\n"
+    assert spice.check(text, ["rail_net", "code3"]) == {"rail_net": -1.5e-6, "code3": 1.19}
+    with pytest.raises(spice.SimulationError):
+        spice.check(text, ["vout_mean"])
+    with pytest.raises(spice.SimulationError):
+        spice.check(text + "Error: no such vector v(xdut.vref)\n")
+    with pytest.raises(spice.SimulationError):
+        spice.check("meas tran vout_mean avg v(vout) failed!\nvout_mean = 1.2\n", ["vout_mean"])
+    with pytest.raises(spice.SimulationError):
+        spice.check("doAnalyses: TRAN:  Timestep too small\n")

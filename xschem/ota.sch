@@ -1,0 +1,216 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=INP}
+C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=INN}
+C {devices/opin.sym} -400 -320 0 0 {name=p3 lab=OUT}
+C {devices/ipin.sym} -400 -280 0 0 {name=p4 lab=VBN}
+C {devices/ipin.sym} -400 -240 0 0 {name=p5 lab=EN}
+C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=VRAIL}
+C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=VSS}
+T {PORTS} -440 -460 0 0 0.4 0.4 {}
+T {CURRENT MIRROR LOAD} -200 -720 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=M3
+W=8
+L=2.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -630 0 1 {name=l8 sig_type=std_logic lab=VRAIL}
+C {devices/lab_pin.sym} -20 -600 0 0 {name=l9 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 20 -570 0 1 {name=l10 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 20 -600 0 1 {name=l11 sig_type=std_logic lab=VRAIL}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -600 0 0 {name=M4
+W=8
+L=2.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -630 0 1 {name=l12 sig_type=std_logic lab=VRAIL}
+C {devices/lab_pin.sym} 280 -600 0 0 {name=l13 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 320 -570 0 1 {name=l14 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 320 -600 0 1 {name=l15 sig_type=std_logic lab=VRAIL}
+T {L = 2.5 um sets the gain window of 33 dB (ff_hot)
+to 37 dB (ss_cold). Shorter lvt channels lose
+gain to DIBL when the gate sits near VRAIL.} 400 -660 0 0 0.25 0.25 {}
+T {INPUT PAIR} -200 -470 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=M1
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -430 0 1 {name=l16 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l17 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 20 -370 0 1 {name=l18 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 20 -400 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -400 0 0 {name=M2
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -430 0 1 {name=l20 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 280 -400 0 0 {name=l21 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 320 -370 0 1 {name=l22 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 320 -400 0 1 {name=l23 sig_type=std_logic lab=VSS}
+T {Low threshold keeps the tail node
+above the sink headroom at ss_cold.} 400 -440 0 0 0.25 0.25 {}
+T {ENABLE SWITCH} -200 -270 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M5
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l24 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l25 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l26 sig_type=std_logic lab=sink}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l27 sig_type=std_logic lab=VSS}
+T {TAIL SINK} -200 -70 0 0 0.4 0.4 {}
+T {Eight separate bias units, 8 x I_REF} -200 -40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M6
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l28 sig_type=std_logic lab=sink}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l29 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 150 0 0 0 {name=M7
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 170 -30 0 1 {name=l32 sig_type=std_logic lab=sink}
+C {devices/lab_pin.sym} 130 0 0 0 {name=l33 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 170 30 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 170 0 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M8
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l36 sig_type=std_logic lab=sink}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l37 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 0 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 450 0 0 0 {name=M9
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 470 -30 0 1 {name=l40 sig_type=std_logic lab=sink}
+C {devices/lab_pin.sym} 430 0 0 0 {name=l41 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 470 30 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 470 0 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M10
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l44 sig_type=std_logic lab=sink}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l45 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 750 0 0 0 {name=M11
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 770 -30 0 1 {name=l48 sig_type=std_logic lab=sink}
+C {devices/lab_pin.sym} 730 0 0 0 {name=l49 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 770 30 0 1 {name=l50 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 770 0 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M12
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l52 sig_type=std_logic lab=sink}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l53 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 0 0 0 {name=M13
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1070 -30 0 1 {name=l56 sig_type=std_logic lab=sink}
+C {devices/lab_pin.sym} 1030 0 0 0 {name=l57 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1070 30 0 1 {name=l58 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1070 0 0 1 {name=l59 sig_type=std_logic lab=VSS}
+T {ESTIMATED WIRE LOADS} -200 130 0 0 0.4 0.4 {}
+T {Estimated wire loads, removed once the block is drawn.} -200 160 0 0 0.25 0.25 {}
+C {devices/capa.sym} 0 200 0 0 {name=C1
+m=1
+value=3f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 0 170 0 1 {name=l60 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 0 230 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 150 200 0 0 {name=C2
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 150 170 0 1 {name=l62 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 150 230 0 1 {name=l63 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 300 200 0 0 {name=C3
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 300 170 0 1 {name=l64 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 300 230 0 1 {name=l65 sig_type=std_logic lab=VSS}
