@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlist sim test pytest signoff clean
+.PHONY: all netlist blocks sim test pytest signoff clean
 
 all: netlist
 
@@ -18,6 +18,25 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@test -s $@
+
+# BLOCK BENCHES
+# Design aids, run by hand at the corner each deck names, with the leaves as subcircuits.
+BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
+
+blocks: $(CELLS:%=build/blocks/%.spice) build/blocks/corners.lib
+	@cd build/blocks && for deck in $(BLOCK_DECKS); do \
+	  name=$$(basename $$deck .sp); \
+	  ngspice -b ../../$$deck > $$name.log 2>&1 || { echo "$$name failed, see build/blocks/$$name.log"; exit 1; }; \
+	  grep -E '^[a-z_0-9]+ += ' $$name.log | sed "s/^/$$name: /"; \
+	done
+
+build/blocks/%.spice: build/xschem/%.spice
+	@mkdir -p $(@D)
+	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $< > $@
+
+build/blocks/corners.lib: benches/blocks/corners.lib
+	@mkdir -p $(@D)
+	sed 's#@PDK_ROOT@#$(PDK_ROOT)#' $< > $@
 
 # MAIN JOB
 sim: netlist

@@ -1,8 +1,8 @@
 * hagrect OTA gain into the pass gate
-* Run from a folder holding the leaf netlists with their .subckt lines enabled.
+* Run by make blocks in build/blocks.
 
 * CORNER
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib corners.lib tt
 .temp 27
 .param vdd=1.40 iload=5e-6
 .include ota.spice

@@ -1,8 +1,8 @@
 * hagrect pass gate capacitance at 10 uA
-* Run from a folder holding the leaf netlists with their .subckt lines enabled.
+* Run by make blocks in build/blocks.
 
 * CORNER
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib corners.lib ss_cold
 .temp 0
 .param vdd=1.35
 .include pass.spice

@@ -1,8 +1,8 @@
 * hagrect pass device leakage
-* Run from a folder holding the leaf netlists with their .subckt lines enabled.
+* Run by make blocks in build/blocks.
 
 * CORNER
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
+.lib corners.lib ff_hot
 .temp 70
 .param vdd=1.95
 .include pass.spice

@@ -1,8 +1,8 @@
 * hagrect reference drift over temperature
-* Run from a folder holding reference.spice with its .subckt line enabled, and reference_corners.lib.
+* Run by make blocks in build/blocks.
 
 * CORNER
-.lib reference_corners.lib tt
+.lib corners.lib tt
 .temp 27
 .param vdd=1.40
 .include reference.spice

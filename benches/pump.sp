@@ -1,0 +1,21 @@
+* hagrect pump efficiency into a held rail
+.include rf_match.spice
+.param pav_dbm=-8 vhold=1.40
+.param period={1/900meg} cycles=300 average=100
+
+* SOURCE AND MATCH
+xmatch RF_IN 0 rf_match pav_dbm={pav_dbm}
+
+* MULTIPLIER INTO A HELD RAIL
+xdut RF_IN VRAIL 0 multiplier
+vhold hold 0 {vhold}
+rhold hold VRAIL 0.1
+
+* IDEAL STAGE VOLTAGES
+.ic v(xdut.N1)={vhold/4} v(xdut.N2)={vhold/2} v(xdut.N3)={3*vhold/4}
+
+.save i(vhold)
+.tran {period/50} {cycles*period} 0 {period/50}
+.meas tran irail avg i(vhold) from={(cycles-average)*period} to={cycles*period}
+.meas tran efficiency_pct param='100*vhold*irail/(1e-3*pwr(10, pav_dbm/10))'
+.end

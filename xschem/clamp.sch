@@ -1,0 +1,246 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=VRAIL}
+C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=VBN}
+C {devices/iopin.sym} -400 -320 0 0 {name=p3 lab=VSS}
+T {PORTS} -440 -460 0 0 0.4 0.4 {}
+T {SENSE STACK} -200 -720 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M1
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -630 0 1 {name=l1 sig_type=std_logic lab=VRAIL}
+C {devices/lab_pin.sym} -20 -600 0 0 {name=l2 sig_type=std_logic lab=STACK}
+C {devices/lab_pin.sym} 20 -570 0 1 {name=l3 sig_type=std_logic lab=STACK}
+C {devices/lab_pin.sym} 20 -600 0 1 {name=l4 sig_type=std_logic lab=VRAIL}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -440 0 0 {name=M2
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -470 0 1 {name=l5 sig_type=std_logic lab=STACK}
+C {devices/lab_pin.sym} -20 -440 0 0 {name=l6 sig_type=std_logic lab=STACK}
+C {devices/lab_pin.sym} 20 -410 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 -440 0 1 {name=l8 sig_type=std_logic lab=VSS}
+T {Two diodes from VRAIL to VSS. W/L = 1/4 keeps them
+in weak inversion, where the stack current rises
+about a decade per 0.25 V of rail.} -200 -380 0 0 0.25 0.25 {}
+T {MIRROR INTO SENSE} 200 -720 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 250 -600 0 0 {name=M3
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 270 -630 0 1 {name=l9 sig_type=std_logic lab=VRAIL}
+C {devices/lab_pin.sym} 230 -600 0 0 {name=l10 sig_type=std_logic lab=STACK}
+C {devices/lab_pin.sym} 270 -570 0 1 {name=l11 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} 270 -600 0 1 {name=l12 sig_type=std_logic lab=VRAIL}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=M4
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -630 0 1 {name=l13 sig_type=std_logic lab=VRAIL}
+C {devices/lab_pin.sym} 380 -600 0 0 {name=l14 sig_type=std_logic lab=STACK}
+C {devices/lab_pin.sym} 420 -570 0 1 {name=l15 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} 420 -600 0 1 {name=l16 sig_type=std_logic lab=VRAIL}
+C {sky130_fd_pr/pfet_01v8.sym} 550 -600 0 0 {name=M5
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 570 -630 0 1 {name=l17 sig_type=std_logic lab=VRAIL}
+C {devices/lab_pin.sym} 530 -600 0 0 {name=l18 sig_type=std_logic lab=STACK}
+C {devices/lab_pin.sym} 570 -570 0 1 {name=l19 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} 570 -600 0 1 {name=l20 sig_type=std_logic lab=VRAIL}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -600 0 0 {name=M6
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -630 0 1 {name=l21 sig_type=std_logic lab=VRAIL}
+C {devices/lab_pin.sym} 680 -600 0 0 {name=l22 sig_type=std_logic lab=STACK}
+C {devices/lab_pin.sym} 720 -570 0 1 {name=l23 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} 720 -600 0 1 {name=l24 sig_type=std_logic lab=VRAIL}
+T {Four units copy four times the stack current into SENSE.} 200 -540 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -440 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 -470 0 1 {name=l25 sig_type=std_logic lab=STACK}
+C {devices/lab_pin.sym} 900 -410 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -440 0 0 {name=C2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -470 0 1 {name=l27 sig_type=std_logic lab=STACK}
+C {devices/lab_pin.sym} 1000 -410 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -440 0 0 {name=C3 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -470 0 1 {name=l29 sig_type=std_logic lab=STACK}
+C {devices/lab_pin.sym} 1100 -410 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -440 0 0 {name=C4 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -470 0 1 {name=l31 sig_type=std_logic lab=STACK}
+C {devices/lab_pin.sym} 1200 -410 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -440 0 0 {name=C5 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -470 0 1 {name=l33 sig_type=std_logic lab=STACK}
+C {devices/lab_pin.sym} 1300 -410 0 1 {name=l34 sig_type=std_logic lab=VSS}
+T {10 pF holds STACK while the rail steps, so the mirror sees the
+whole step and the shunt catches a 3 mA step sooner.} 900 -380 0 0 0.25 0.25 {}
+T {SINK AND PULL-DOWN} -200 -200 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=M7
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -110 0 1 {name=l35 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} -20 -80 0 0 {name=l36 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 20 -50 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 -80 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 150 -80 0 0 {name=M8
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 170 -110 0 1 {name=l39 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} 130 -80 0 0 {name=l40 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 170 -50 0 1 {name=l41 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 170 -80 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -80 0 0 {name=M9
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -110 0 1 {name=l43 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} 280 -80 0 0 {name=l44 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 320 -50 0 1 {name=l45 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 -80 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 450 -80 0 0 {name=M10
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 470 -110 0 1 {name=l47 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} 430 -80 0 0 {name=l48 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 470 -50 0 1 {name=l49 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 470 -80 0 1 {name=l50 sig_type=std_logic lab=VSS}
+T {Four VBN units (about 200 nA) and the resistor set the knee
+where four times the stack current overtakes their sum. Currents
+this large keep SENSE fast enough for a 3 mA step.} -200 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 -80 0 0 {name=R1
+L=250
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 700 -110 0 1 {name=l51 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} 700 -50 0 1 {name=l52 sig_type=std_logic lab=PULL1}
+C {devices/lab_pin.sym} 680 -80 0 0 {name=l53 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 810 -80 0 0 {name=R2
+L=250
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 810 -110 0 1 {name=l54 sig_type=std_logic lab=PULL1}
+C {devices/lab_pin.sym} 810 -50 0 1 {name=l55 sig_type=std_logic lab=PULL2}
+C {devices/lab_pin.sym} 790 -80 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 920 -80 0 0 {name=R3
+L=250
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 920 -110 0 1 {name=l57 sig_type=std_logic lab=PULL2}
+C {devices/lab_pin.sym} 920 -50 0 1 {name=l58 sig_type=std_logic lab=PULL3}
+C {devices/lab_pin.sym} 900 -80 0 0 {name=l59 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1030 -80 0 0 {name=R4
+L=250
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1030 -110 0 1 {name=l60 sig_type=std_logic lab=PULL3}
+C {devices/lab_pin.sym} 1030 -50 0 1 {name=l61 sig_type=std_logic lab=PULL4}
+C {devices/lab_pin.sym} 1010 -80 0 0 {name=l62 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1140 -80 0 0 {name=R5
+L=250
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1140 -110 0 1 {name=l63 sig_type=std_logic lab=PULL4}
+C {devices/lab_pin.sym} 1140 -50 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 -80 0 0 {name=l65 sig_type=std_logic lab=VSS}
+T {1.25 MOhm holds the shunt off while VBN is still low.} 700 -20 0 0 0.25 0.25 {}
+T {SHUNT} -200 100 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=M11
+W=300
+L=0.15
+nf=30
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 190 0 1 {name=l66 sig_type=std_logic lab=VRAIL}
+C {devices/lab_pin.sym} -20 220 0 0 {name=l67 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} 20 250 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 220 0 1 {name=l69 sig_type=std_logic lab=VSS}
+T {30 fingers of 10 um. Minimum length, so 3 mA needs
+only about 0.75 V on SENSE at ss_cold.} 100 160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 220 0 0 {name=C6 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 190 0 1 {name=l70 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} 600 250 0 1 {name=l71 sig_type=std_logic lab=VRAIL}
+T {2 pF lead from VRAIL to SENSE. The rail capacitor is an integrator
+in the clamp loop, so SENSE must follow the rail flat near the
+crossover. Bottom plate on VRAIL.} 700 180 0 0 0.25 0.25 {}
+T {ESTIMATED WIRE LOADS} -200 360 0 0 0.4 0.4 {}
+T {Estimated wire loads, removed once the block is drawn.} -200 390 0 0 0.25 0.25 {}
+C {devices/capa.sym} 0 440 0 0 {name=C7
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 0 410 0 1 {name=l72 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} 0 470 0 1 {name=l73 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 150 440 0 0 {name=C8
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 150 410 0 1 {name=l74 sig_type=std_logic lab=STACK}
+C {devices/lab_pin.sym} 150 470 0 1 {name=l75 sig_type=std_logic lab=VSS}
