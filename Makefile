@@ -11,7 +11,7 @@ PYTHON ?= python3
 all: netlist
 
 # NETLISTS
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/models/junctions.spice
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder.
 build/xschem/%.spice: xschem/%.sch
@@ -19,11 +19,26 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@test -s $@
 
+# WELL JUNCTIONS
+# The kit's p-well and substrate junctions to deep n-well, with the series resistance set to zero.
+# ngspice divides the kit's rs by an area in um2, which leaves about 1e-11 Ohm and quantizes
+# the junction current to about 10 uA in double precision.
+KIT_DIODES := $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_diodes.spice
+
+build/models/junctions.spice: $(KIT_DIODES)
+	@mkdir -p $(@D)
+	awk '/^\.subckt +sky130_fd_pr__model__parasitic__diode_(pw2dn|ps2dn) /{keep=1} \
+	  keep { line = $$0; sub(/diode_pw2dn/, "diode_pw2dn_no_rs", line); sub(/diode_ps2dn/, "diode_ps2dn_no_rs", line); \
+	    gsub(/diode_ps2dn_diode/, "diode_ps2dn_no_rs_diode", line); \
+	    if (line ~ /^\+ rs = /) line = "+ rs = 0"; if (line !~ /^\*/ && line !~ /^[ \t]*$$/) print line } \
+	  /^\.ends/ { keep = 0 }' $< > $@
+	@test $$(grep -c '^+ rs = 0' $@) -eq 2
+
 # BLOCK BENCHES
 # Design aids, run by hand at the corner each deck names, with the leaves as subcircuits.
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 
-blocks: $(CELLS:%=build/blocks/%.spice) build/blocks/corners.lib
+blocks: $(CELLS:%=build/blocks/%.spice) build/blocks/corners.lib build/models/junctions.spice
 	@cd build/blocks && for deck in $(BLOCK_DECKS); do \
 	  name=$$(basename $$deck .sp); \
 	  ngspice -b ../../$$deck > $$name.log 2>&1 || { echo "$$name failed, see build/blocks/$$name.log"; exit 1; }; \

@@ -1,6 +1,5 @@
 * hagrect regulator loop gain
 .include application.spice
-.param iload=5e-6
 
 * RAIL AND BIAS
 vrail VRAIL 0 {vdd}

@@ -1,5 +1,6 @@
 * hagrect pump efficiency into a held rail
 .include rf_match.spice
+.include ../build/models/junctions.spice
 .param pav_dbm=-8 vhold=1.40
 .param period={1/900meg} cycles=300 average=100
 

@@ -1,4 +1,6 @@
 * hagrect top level
+.include ../build/models/junctions.spice
+
 .subckt hagrect RF_IN VRAIL VOUT EN TRIM3 TRIM2 TRIM1 TRIM0 VSS
 
 * RECTIFIER AND PROTECTION

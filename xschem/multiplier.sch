@@ -24,7 +24,9 @@ T {reservoir} 860 380 0 0 0.2 0.2 {}
 T {WELL DIODES} -40 480 0 0 0.4 0.4 {}
 T {Areas in um2 and perimeters in um. Each p-well is the diode's
 active area (2.7 um x 5 um for four 5 um fingers) grown 3 um on
-every side. Each deep n-well is grown 3 um beyond its p-wells.} -40 510 0 0 0.25 0.25 {}
+every side. Each deep n-well is grown 3 um beyond its p-wells.
+The kit's junction models with their series resistance removed,
+which ngspice scales to about 1e-11 Ohm (build/models/junctions.spice).} -40 510 0 0 0.25 0.25 {}
 T {ESTIMATED WIRE LOADS} -40 900 0 0 0.4 0.4 {}
 T {Estimated wire loads, removed once the block is drawn.} -40 930 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -360 -180 0 0 {name=p1 lab=RF_IN}
@@ -117,19 +119,19 @@ C {devices/lab_pin.sym} 900 330 0 1 {name=p27 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 300 0 0 {name=C5 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 270 0 1 {name=p28 lab=VRAIL}
 C {devices/lab_pin.sym} 1000 330 0 1 {name=p29 lab=VSS}
-C {sky130_fd_pr/diode.sym} 300 660 0 0 {name=D2W model=model__parasitic__diode_pw2dn area=96 perim=39 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 300 660 0 0 {name=D2W model=model__parasitic__diode_pw2dn_no_rs area=96 perim=39 spiceprefix=X}
 C {devices/lab_pin.sym} 300 690 0 1 {name=p30 lab=N1}
 C {devices/lab_pin.sym} 300 630 0 1 {name=p31 lab=N2}
-C {sky130_fd_pr/diode.sym} 600 660 0 0 {name=D3W model=model__parasitic__diode_pw2dn area=96 perim=39 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 600 660 0 0 {name=D3W model=model__parasitic__diode_pw2dn_no_rs area=96 perim=39 spiceprefix=X}
 C {devices/lab_pin.sym} 600 690 0 1 {name=p32 lab=N2}
 C {devices/lab_pin.sym} 600 630 0 1 {name=p33 lab=VRAIL}
-C {sky130_fd_pr/diode.sym} 900 660 0 0 {name=D4W model=model__parasitic__diode_pw2dn area=96 perim=39 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 900 660 0 0 {name=D4W model=model__parasitic__diode_pw2dn_no_rs area=96 perim=39 spiceprefix=X}
 C {devices/lab_pin.sym} 900 690 0 1 {name=p34 lab=N3}
 C {devices/lab_pin.sym} 900 630 0 1 {name=p35 lab=VRAIL}
-C {sky130_fd_pr/diode.sym} 300 800 0 0 {name=D2N model=model__parasitic__diode_ps2dn area=250 perim=63 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 300 800 0 0 {name=D2N model=model__parasitic__diode_ps2dn_no_rs area=250 perim=63 spiceprefix=X}
 C {devices/lab_pin.sym} 300 830 0 1 {name=p36 lab=VSS}
 C {devices/lab_pin.sym} 300 770 0 1 {name=p37 lab=N2}
-C {sky130_fd_pr/diode.sym} 750 800 0 0 {name=D34N model=model__parasitic__diode_ps2dn area=449 perim=87 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 750 800 0 0 {name=D34N model=model__parasitic__diode_ps2dn_no_rs area=449 perim=87 spiceprefix=X}
 C {devices/lab_pin.sym} 750 830 0 1 {name=p38 lab=VSS}
 C {devices/lab_pin.sym} 750 770 0 1 {name=p39 lab=VRAIL}
 T {p-well to deep n-well} 240 710 0 0 0.2 0.2 {}
