@@ -22,7 +22,8 @@ def _logical_lines(text):
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line)
-    return lines
+    # Quoted and braced expressions may hold spaces, so they become one word before splitting.
+    return [re.sub(r"\s*=\s*", "=", re.sub(r"'[^']*'|\{[^}]*\}", "expression", line)) for line in lines]
 
 
 def subcircuits(text):

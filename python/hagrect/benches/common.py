@@ -127,8 +127,8 @@ def pump_line(setting, rails=(1.40, 1.90), cycles=150, window=50):
                   f"meas tran pump{index} avg i(vhold) from={start:.6g} to={stop:.6g}"]
     lines += [".endc", ".end", ""]
     found = spice.run("\n".join(lines), setting.folder, "pump_line", [f"pump{index}" for index in range(len(rails))])
-    # The held source takes in what the pump delivers, so its current is negative.
-    return search.line_through((rails[0], -found["pump0"]), (rails[1], -found["pump1"]))
+    # The pump's current enters the held source at its positive node, so it reads positive.
+    return search.line_through((rails[0], found["pump0"]), (rails[1], found["pump1"]))
 
 
 def consumption(setting, code, low=0.6, high=2.4, step=0.02):
