@@ -2,11 +2,11 @@
 .include application.spice
 
 * PUMP AND BIAS
-* The pump is an ideal 3 mA source, its largest current at +10 dBm. Any output resistance
-* of the pump adds a real pole far below the crossover and only raises the margin.
-ipump 0 VRAIL 3m
-ibias 0 VBN 50n
-xunit VBN VBN 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+* The pump is a current source of {ipump}. Any output resistance of the pump adds a real pole
+* far below the crossover and only raises the margin.
+.param ipump=3e-3
+ipump 0 VRAIL {ipump}
+xreference VRAIL VREF VBN 0 reference
 xrail VRAIL 0 storage_cap
 
 * LOOP BREAK

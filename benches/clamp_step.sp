@@ -4,8 +4,7 @@
 * PUMP AND BIAS
 * The rail starts at the clamp's own point with 1 uA of feed. The pump then steps by 3 mA in 1 ns.
 ipump 0 VRAIL pwl(0 1u 1u 1u 1.001u 3.001m)
-ibias 0 VBN 50n
-xunit VBN VBN 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xreference VRAIL VREF VBN 0 reference
 xrail VRAIL 0 storage_cap
 xclamp VRAIL VBN 0 clamp
 
