@@ -95,20 +95,8 @@ T {Four units copy four times the stack current into SENSE.} 200 -540 0 0 0.25 0
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -440 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -470 0 1 {name=l25 sig_type=std_logic lab=STACK}
 C {devices/lab_pin.sym} 900 -410 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -440 0 0 {name=C2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -470 0 1 {name=l27 sig_type=std_logic lab=STACK}
-C {devices/lab_pin.sym} 1000 -410 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -440 0 0 {name=C3 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 -470 0 1 {name=l29 sig_type=std_logic lab=STACK}
-C {devices/lab_pin.sym} 1100 -410 0 1 {name=l30 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -440 0 0 {name=C4 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -470 0 1 {name=l31 sig_type=std_logic lab=STACK}
-C {devices/lab_pin.sym} 1200 -410 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -440 0 0 {name=C5 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 -470 0 1 {name=l33 sig_type=std_logic lab=STACK}
-C {devices/lab_pin.sym} 1300 -410 0 1 {name=l34 sig_type=std_logic lab=VSS}
-T {10 pF holds STACK while the rail steps, so the mirror sees the
-whole step and the shunt catches a 3 mA step sooner.} 900 -380 0 0 0.25 0.25 {}
+T {2 pF holds STACK while the rail steps, so the mirror sees the step.
+More (10 pF) costs margin at light pump currents, none costs margin too.} 900 -380 0 0 0.25 0.25 {}
 T {SINK AND PULL-DOWN} -200 -200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=M7
 W=2

@@ -11,20 +11,31 @@ The clamp closes a loop on the 10 nF rail. The rail capacitor integrates the dif
 
 ## Results
 
-Schematic, VBN from an ideal 50 nA unit diode:
+Schematic, 3 mA pump, ideal 50 nA bias in place of the reference, runs of clamp_loop and clamp_step through signoff sim:
 
 | Corner | Phase margin (deg) | Crossover (kHz) | Rail before step (V) | Peak rail (V) |
 |---|---|---|---|---|
-| tt | 56.7 | 766 | 1.645 | 1.821 |
-| ss_cold | 58.0 | 771 | 1.742 | 1.917 |
-| ff_hot | 56.4 | 762 | 1.506 | 1.689 |
+| tt | 61.9 | 775 | 1.644 | 1.836 |
+| ss_cold | 62.6 | 782 | 1.742 | 1.931 |
+| ff_hot | 61.9 | 769 | 1.505 | 1.704 |
 
 ## First cuts
 
 - Without the lead capacitor the clamp loop bench gave 22 degrees at tt, 21 at ss_cold and 24 at ff_hot. That cut had one mirror unit, one sink unit and 4.6 MOhm. The crossover at 0.6 MHz lay far above the pole at SENSE.
 - A 1 pF lead raised the margin to 74 degrees, but the peak in the step bench at ss_cold rose from 1.95 V to 2.00 V. The lead adds capacitance at SENSE, and the mirror's small current then charges it more slowly during the step.
-- We raised the mirror, the sink and the pull-down current four times and added 10 pF on STACK. The mirror then sees the whole rail step on its gate for about 1 us. With 2 pF of lead this gives the results above.
+- We raised the mirror, the sink and the pull-down current four times and added 10 pF on STACK, so that the mirror sees the whole rail step on its gate for about 1 us. The next section brings STACK's capacitor down to 2 pF.
 
-## Open point
+## Light pump currents
 
-The margin is lowest at medium pump currents, where the shunt's transconductance and so the crossover are lower. At 300 uA the loop bench gives 42.3 degrees at tt, 41.0 at ss_cold and 44.9 at ff_hot. At 30 uA it gives 64.8, 58.7 and 73.5 degrees. In a trial without the wire loads, a 4 pF lead raised the 300 uA margin at ss_cold to 47.6 degrees, but the step peak at ss_cold then reached 1.94 V, too close to the limit. The binding rows are at 3 mA, so the 2 pF lead stands for now.
+The margin is lowest at light pump currents, where the shunt's transconductance and so the crossover are lower. The project's row clamp_phase_margin_light asks for 50 degrees at 0.1, 0.3 and 1 mA of pump current. The attempts below ran the clamp_loop and clamp_step benches through signoff sim, on the schematic, with an ideal 50 nA bias in place of the reference while the reference was reworked.
+
+| Attempt | 0.3 mA margin (deg), tt / ss_cold / ff_hot | Step peak at ss_cold (V) | Outcome |
+|---|---|---|---|
+| 2 pF lead, 10 pF on STACK (first cut) | 42.3 / 41.0 / 44.9 | 1.917 | margin missed |
+| 4 pF lead, 10 pF on STACK | 48.8 at tt | not run | margin missed |
+| 6 pF lead, 10 pF on STACK | 53.9 / 53.9 / 54.8 | 1.967 | step limit missed |
+| 2 pF lead, 2 pF on STACK | 51.7 / 50.5 / 54.3 | 1.931 | kept |
+| 2 pF lead, 4 pF on STACK | 48.8 / 47.3 at tt and ss_cold | 1.924 | margin missed |
+| 2 pF lead, nothing on STACK | 44.3 / 43.3 / 47.0 | 1.956 | both missed |
+
+The lead capacitor holds the margin at light currents but slows the step response, because the mirror's small current must also charge it. The capacitor on STACK shapes the mirror's path, and about 2 pF is best for both. With the kept design the 3 mA margin is 61.9, 62.6 and 61.9 degrees, and at ss_cold a sweep of the pump current gave 56.8 degrees at 30 uA, 49.4 at 0.1 mA and 55.4 at 1 mA. The light-current row is therefore still missed by about one degree near 0.1 mA at ss_cold, and it stays on the pending list with its figure.
