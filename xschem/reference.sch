@@ -162,8 +162,8 @@ C {devices/lab_pin.sym} 80 -10 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 60 -40 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {1.21 MOhm sets 50 nA at tt} -250 10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -250 -420 0 0 {name=M10
-W=4
-L=8
+W=5
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -175,8 +175,8 @@ C {devices/lab_pin.sym} -230 -390 0 1 {name=l50 sig_type=std_logic lab=NET}
 C {devices/lab_pin.sym} -270 -420 0 0 {name=l51 sig_type=std_logic lab=NET}
 C {devices/lab_pin.sym} -230 -420 0 1 {name=l52 sig_type=std_logic lab=VRAIL}
 C {sky130_fd_pr/pfet_01v8.sym} -140 -420 0 0 {name=M11
-W=4
-L=8
+W=5
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -188,8 +188,8 @@ C {devices/lab_pin.sym} -120 -390 0 1 {name=l54 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} -160 -420 0 0 {name=l55 sig_type=std_logic lab=NET}
 C {devices/lab_pin.sym} -120 -420 0 1 {name=l56 sig_type=std_logic lab=VRAIL}
 C {sky130_fd_pr/pfet_01v8.sym} -30 -420 0 0 {name=M12
-W=4
-L=8
+W=5
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -200,7 +200,9 @@ C {devices/lab_pin.sym} -10 -450 0 1 {name=l57 sig_type=std_logic lab=VRAIL}
 C {devices/lab_pin.sym} -10 -390 0 1 {name=l58 sig_type=std_logic lab=RAW}
 C {devices/lab_pin.sym} -50 -420 0 0 {name=l59 sig_type=std_logic lab=NET}
 C {devices/lab_pin.sym} -10 -420 0 1 {name=l60 sig_type=std_logic lab=VRAIL}
-T {long channels for line rejection} -250 -500 0 0 0.25 0.25 {}
+T {Long channels for line rejection, and area against the mirror's mismatch,
+the largest share of the VREF spread at W 4 um, L 8 um. From W 6 um up the
+models give ten times the output conductance and VREF follows the rail.} -250 -500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -300 0 0 {name=M13
 W=16
 L=1
@@ -296,7 +298,8 @@ C {devices/lab_pin.sym} 1270 -390 0 1 {name=l86 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1230 -420 0 0 {name=l87 sig_type=std_logic lab=RAW}
 C {devices/lab_pin.sym} 1270 -420 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {W/L = 0.5/48 in series segments, the models stop at L = 20 um.
-This density cancels the PTAT slope of the current.} 700 -350 0 0 0.25 0.25 {}
+This density puts VREF at 0.66 V, still rising about 1% from 27 to 70 C.
+A lower density flattens it but takes VREF below 0.65 V.} 700 -350 0 0 0.25 0.25 {}
 T {START-UP} 700 -200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -100 0 0 {name=M20
 W=0.6
@@ -307,7 +310,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -130 0 1 {name=l89 sig_type=std_logic lab=VRAIL}
+C {devices/lab_pin.sym} 720 -130 0 1 {name=l89 sig_type=std_logic lab=NET}
 C {devices/lab_pin.sym} 720 -70 0 1 {name=l90 sig_type=std_logic lab=PULLUP1}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=l91 sig_type=std_logic lab=RAW}
 C {devices/lab_pin.sym} 720 -100 0 1 {name=l92 sig_type=std_logic lab=VRAIL}
@@ -350,7 +353,8 @@ C {devices/lab_pin.sym} 1050 -130 0 1 {name=l101 sig_type=std_logic lab=PULLUP3}
 C {devices/lab_pin.sym} 1050 -70 0 1 {name=l102 sig_type=std_logic lab=START}
 C {devices/lab_pin.sym} 1010 -100 0 0 {name=l103 sig_type=std_logic lab=RAW}
 C {devices/lab_pin.sym} 1050 -100 0 1 {name=l104 sig_type=std_logic lab=VRAIL}
-T {weak pull-up, gate on RAW so it weakens once VREF is up} 700 -40 0 0 0.25 0.25 {}
+T {Weak pull-up fed from NET, not VRAIL. Once the mirror runs, NET sits
+a PMOS gate drop below the rail and the leg carries only picoamperes.} 700 -40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 60 0 0 {name=M24
 W=2
 L=2
