@@ -82,3 +82,34 @@ def test_interpolate_and_line():
         search.line_through((1, 3), (1, 4))
     with pytest.raises(search.SearchError):
         search.interpolate([(1.0, 0.0), (0.0, 1.0)], 0.5)
+
+
+def test_next_rail_secant_finds_a_straight_root():
+    # Net current 1 mA/V falling, zero at 1.70 V.
+    def net(rail):
+        return -1e-3 * (rail - 1.70)
+    history = [(1.676, net(1.676)), (1.677, net(1.677))]
+    assert search.next_rail(history, -1e-5, 0.6, 2.4) == pytest.approx(1.70, abs=1e-9)
+
+
+def test_next_rail_first_step_takes_the_model_slope():
+    assert search.next_rail([(1.60, 2e-6)], -1e-4, 0.6, 2.4) == pytest.approx(1.62)
+    assert search.next_rail([(1.60, -2e-6)], -1e-4, 0.6, 2.4) == pytest.approx(1.58)
+
+
+def test_next_rail_ignores_a_rising_secant():
+    history = [(1.60, 1e-6), (1.61, 2e-6)]
+    assert search.next_rail(history, -1e-4, 0.6, 2.4) == pytest.approx(1.63)
+    assert search.next_rail(list(reversed(history)), -1e-4, 0.6, 2.4) == pytest.approx(1.61)
+
+
+def test_next_rail_step_and_bounds_are_held():
+    assert search.next_rail([(1.60, 1e-3)], -1e-4, 0.6, 2.4) == pytest.approx(1.65)
+    assert search.next_rail([(2.38, 1e-6)], -1e-6, 0.6, 2.4, largest_step=0.5) == pytest.approx(2.4)
+
+
+@pytest.mark.parametrize("history, slope", [([], -1e-4), ([(1.6, float("nan"))], -1e-4), ([(1.6,)], -1e-4),
+                                            ([(1.6, 1e-6)], 1e-4), ([(1.6, 1e-6)], 0.0)])
+def test_next_rail_refuses_garbage(history, slope):
+    with pytest.raises(search.SearchError):
+        search.next_rail(history, slope, 0.6, 2.4)

@@ -85,3 +85,28 @@ def interpolate(points, x):
         if x <= x1:
             return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
     return points[-1][1]
+
+
+def next_rail(history, model_slope, low, high, largest_step=0.05):
+    """Rail voltage for the next RF run, from the (rail, net current) pairs of the runs so far.
+
+    The last two runs give a secant where they differ and their net current falls as the rail rises;
+    otherwise the slope of the DC model is taken. The step is held to largest_step and the result to
+    [low, high].
+    """
+    if not history:
+        raise SearchError("no RF run to step from")
+    if not all(len(pair) == 2 and _finite(*pair) for pair in history):
+        raise SearchError(f"an RF run has no usable rail or net current: {history!r}")
+    if not _finite(model_slope, low, high, largest_step) or not high > low or not largest_step > 0:
+        raise SearchError(f"no usable bounds or model slope: {model_slope}, {low}, {high}, {largest_step}")
+    rail, net = history[-1]
+    slope = model_slope
+    if len(history) > 1:
+        before, net_before = history[-2]
+        if rail != before and (net - net_before) / (rail - before) < 0:
+            slope = (net - net_before) / (rail - before)
+    if not slope < 0:
+        raise SearchError(f"the rail's net current does not fall as the rail rises near {rail:.4g} V")
+    step = max(-largest_step, min(largest_step, -net / slope))
+    return min(max(rail + step, low), high)

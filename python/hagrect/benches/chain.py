@@ -1,7 +1,7 @@
 from .. import search, steady
 from . import common
 
-RUNS = 3
+RUNS = 4
 DELTA = 0.01
 
 
@@ -11,6 +11,7 @@ def chain(setting):
     table = common.consumption(setting, code)
     rail = search.crossing(table, pump)
 
+    history = []
     for run in range(RUNS):
         found = common.rf_run(setting, code, rail, f"chain{run}")
         draw = search.interpolate(table, rail)
@@ -18,12 +19,11 @@ def chain(setting):
             return {"vout_error_pct": common.output_error_pct(found), "trim_code": code,
                     "rail_v": found["rail_mean"], "vout_v": found["vout_mean"]}
 
-        # Newton step on the rail's net current
-        slope = (pump(rail + DELTA) - pump(rail - DELTA)
-                 - search.interpolate(table, rail + DELTA) + search.interpolate(table, rail - DELTA)) / (2 * DELTA)
-        if slope >= 0:
-            raise common.BenchError(f"the rail's net current does not fall as the rail rises near {rail:.4g} V")
-        rail = min(max(rail - found["rail_net"] / slope, table[0][0]), table[-1][0])
+        # SECANT STEP ON THE RAIL'S NET CURRENT
+        history.append((found["rail_mean"], found["rail_net"]))
+        model_slope = (pump(rail + DELTA) - pump(rail - DELTA)
+                       - search.interpolate(table, rail + DELTA) + search.interpolate(table, rail - DELTA)) / (2 * DELTA)
+        rail = search.next_rail(history, model_slope, table[0][0], table[-1][0])
     raise steady.NotSteady(f"the rail is not steady after {RUNS} RF runs, net current {found['rail_net']:.3g} A")
 
 
