@@ -6,13 +6,13 @@
 .temp 0
 .param vdd=1.35
 .include clamp.spice
+.include reference.spice
 
 * RAIL AND BIAS
-* The bias source stands in for the reference and draws nothing from the rail.
+* The reference sits before the probe, so the probe reads the clamp alone.
 vrail SUPPLY 0 {vdd}
 vprobe SUPPLY VRAIL 0
-ibias 0 VBN 50n
-xunit VBN VBN 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xreference SUPPLY VREF VBN 0 reference
 xclamp VRAIL VBN 0 clamp
 
 * CLAMP FED BY 3 MA

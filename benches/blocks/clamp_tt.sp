@@ -6,20 +6,20 @@
 .temp 27
 .param vdd=1.40
 .include clamp.spice
+.include reference.spice
 
 * RAIL AND BIAS
-* The bias source stands in for the reference and draws nothing from the rail.
+* The reference sits before the probe, so the probe reads the clamp alone.
 vrail SUPPLY 0 {vdd}
 vprobe SUPPLY VRAIL 0
-ibias 0 VBN 50n
-xunit VBN VBN 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xreference SUPPLY VREF VBN 0 reference
 xclamp VRAIL VBN 0 clamp
 
 .control
 set num_threads=1
 
 * IDLE CURRENT AT VDD
-* STACK carries 10 pF, so the current is read after 200 us of transient.
+* STACK carries 2 pF, so the current is read after 200 us of transient.
 tran 0.5u 200u
 meas tran current_a avg i(vprobe) from=150u to=200u
 let current_na = 1e9*current_a

@@ -17,7 +17,7 @@ xclamp VRAIL VBN 0 clamp
 set num_threads=1
 
 * IDLE CURRENT AT VDD
-* STACK carries 10 pF, so the current is read after 200 us of transient.
+* STACK carries 2 pF, so the current is read after 200 us of transient.
 tran 0.5u 200u
 meas tran current_a avg i(vprobe) from=150u to=200u
 meas tran sense_v avg v(xclamp.SENSE) from=150u to=200u

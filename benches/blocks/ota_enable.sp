@@ -8,12 +8,11 @@
 .include ota.spice
 .include pass.spice
 .include divider.spice
+.include reference.spice
 
 * RAIL AND BIAS
 vrail VRAIL 0 {vdd}
-vreference VREF 0 0.672
-ibias VRAIL VBN 50n
-xunit VBN VBN 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xreference VRAIL VREF VBN 0 reference
 
 * REGULATOR, TRIM CODE 8
 venable EN 0 0

@@ -11,13 +11,13 @@ The clamp closes a loop on the 10 nF rail. The rail capacitor integrates the dif
 
 ## Results
 
-Schematic, 3 mA pump, ideal 50 nA bias in place of the reference, runs of clamp_loop and clamp_step through signoff sim:
+Schematic, with the reference in place, runs of clamp_loop and clamp_step at each corner through `signoff sim signoff/hagrect.toml clamp_loop clamp_step --corner CORNER`:
 
-| Corner | Phase margin (deg) | Crossover (kHz) | Rail before step (V) | Peak rail (V) |
-|---|---|---|---|---|
-| tt | 61.9 | 775 | 1.644 | 1.836 |
-| ss_cold | 62.6 | 782 | 1.742 | 1.931 |
-| ff_hot | 61.9 | 769 | 1.505 | 1.704 |
+| Corner | Margin at 3 mA (deg) | Crossover at 3 mA (kHz) | Least margin, 0.1 to 1 mA (deg) | Rail before step (V) | Peak rail (V) |
+|---|---|---|---|---|---|
+| tt | 61.9 | 775 | 51.7 at 0.3 mA | 1.642 | 1.838 |
+| ss_cold | 63.1 | 776 | 50.1 at 0.1 mA | 1.733 | 1.925 |
+| ff_hot | 61.3 | 780 | 53.4 at 0.3 mA | 1.515 | 1.720 |
 
 ## First cuts
 
@@ -38,4 +38,4 @@ The margin is lowest at light pump currents, where the shunt's transconductance 
 | 2 pF lead, 4 pF on STACK | 48.8 / 47.3 at tt and ss_cold | 1.924 | margin missed |
 | 2 pF lead, nothing on STACK | 44.3 / 43.3 / 47.0 | 1.956 | both missed |
 
-The lead capacitor holds the margin at light currents but slows the step response, because the mirror's small current must also charge it. The capacitor on STACK shapes the mirror's path, and about 2 pF is best for both. With the kept design the 3 mA margin is 61.9, 62.6 and 61.9 degrees, and at ss_cold a sweep of the pump current gave 56.8 degrees at 30 uA, 49.4 at 0.1 mA and 55.4 at 1 mA. The light-current row is therefore still missed by about one degree near 0.1 mA at ss_cold, and it stays on the pending list with its figure.
+The lead capacitor holds the margin at light currents but slows the step response, because the mirror's small current must also charge it. The capacitor on STACK shapes the mirror's path, and about 2 pF is best for both. With the ideal bias, a sweep at ss_cold gave 49.4 degrees at 0.1 mA, one degree short. With the reworked reference in place of the ideal bias the same point gives 50.1 degrees (Results above), so the row is met on the schematic with a margin of only 0.1 degree. Extraction will move it, and the drawn clamp must be run again on this row.
