@@ -1,7 +1,7 @@
 import pytest
 
 from hagrect import spice
-from hagrect.benches import common, startup
+from hagrect.benches import common, startup, wake
 
 
 def test_output_error_adds_offset_and_ripple():
@@ -53,3 +53,17 @@ def test_log_values_and_errors():
         spice.check("meas tran vout_mean avg v(vout) failed!\nvout_mean = 1.2\n", ["vout_mean"])
     with pytest.raises(spice.SimulationError):
         spice.check("doAnalyses: TRAN:  Timestep too small\n")
+
+
+def test_wake_pump_source_follows_the_curve():
+    line = wake.pump_source([(0.0, 60e-6), (1.4, 30e-6), (2.0, -5e-6)])
+    assert line.startswith("bpump 0 VRAIL i = ")
+    assert "pwl(v(VRAIL), 0, 6e-05, 1.4, 3e-05, 2, -5e-06)" in line
+    # Current beyond the curve's end is cut at zero, so the rail is never drawn down by the stand-in.
+    assert "max(" in line
+
+
+@pytest.mark.parametrize("curve", [[], [(1.4, 3e-5)], [(1.4, 3e-5), (1.2, 4e-5)], [(0.0, float("nan")), (1.4, 3e-5)]])
+def test_wake_pump_source_refuses_a_bad_curve(curve):
+    with pytest.raises(common.BenchError):
+        wake.pump_source(curve)

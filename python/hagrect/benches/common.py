@@ -65,9 +65,9 @@ def trim_nodes(code):
     return " ".join("VRAIL" if code >> bit & 1 else "0" for bit in (3, 2, 1, 0))
 
 
-def dut(code, rf="RF_IN"):
-    """The nodes of the front end's pins in a bench, with EN and the trim pins tied to the rail or ground."""
-    return [rf, "VRAIL", "VOUT", "VRAIL", *trim_nodes(code).split(), "0"]
+def dut(code, rf="RF_IN", enable="VRAIL"):
+    """The nodes of the front end's pins in a bench, with the trim pins tied to the rail or ground."""
+    return [rf, "VRAIL", "VOUT", enable, *trim_nodes(code).split(), "0"]
 
 
 def head(setting, title):
@@ -113,10 +113,10 @@ def reference_running(volts, where):
 
 
 # RAIL EQUILIBRIUM
-def pump_line(setting, rails=(1.40, 1.90), cycles=150, window=50):
-    """Average pump current into a held rail at two voltages, as a straight line in the rail voltage."""
+def pump_curve(setting, rails, cycles=150, window=50):
+    """Average pump current into a held rail at each of the given voltages, as (rail, current) pairs."""
     stop, start = cycles * PERIOD, (cycles - window) * PERIOD
-    lines = [head(setting, "hagrect pump line"),
+    lines = [head(setting, "hagrect pump curve"),
              f"xsource RF_IN 0 rf_match pav_dbm={setting.pav_dbm}",
              "xpump RF_IN VRAIL 0 multiplier",
              f"vhold VRAIL 0 {rails[0]}",
@@ -126,9 +126,15 @@ def pump_line(setting, rails=(1.40, 1.90), cycles=150, window=50):
         lines += [f"alter vhold dc={rail}", "run",
                   f"meas tran pump{index} avg i(vhold) from={start:.6g} to={stop:.6g}"]
     lines += [".endc", ".end", ""]
-    found = spice.run("\n".join(lines), setting.folder, "pump_line", [f"pump{index}" for index in range(len(rails))])
+    found = spice.run("\n".join(lines), setting.folder, "pump_curve", [f"pump{index}" for index in range(len(rails))])
     # The pump's current enters the held source at its positive node, so it reads positive.
-    return search.line_through((rails[0], found["pump0"]), (rails[1], found["pump1"]))
+    return [(rail, found[f"pump{index}"]) for index, rail in enumerate(rails)]
+
+
+def pump_line(setting, rails=(1.40, 1.90)):
+    """Pump current at two held rails, as a straight line in the rail voltage."""
+    first, second = pump_curve(setting, rails)
+    return search.line_through(first, second)
 
 
 def consumption(setting, code, low=0.6, high=2.4, step=0.02):
