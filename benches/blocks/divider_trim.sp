@@ -7,10 +7,8 @@
 .param vdd=1.40
 .include divider.spice
 
-* DIVIDER IN AN IDEAL LOOP
-* The ideal amplifier drives VOUT until FB equals the design reference of 0.672 V.
-eloop VOUT 0 VREF FB 1e6
-vreference VREF 0 0.672
+* DIVIDER AT 1.20 V
+vout VOUT 0 1.20
 vtrim0 TRIM0 0 0
 vtrim1 TRIM1 0 0
 vtrim2 TRIM2 0 0
@@ -18,6 +16,7 @@ vtrim3 TRIM3 0 0
 xdivider VOUT FB TRIM0 TRIM1 TRIM2 TRIM3 0 divider
 
 * TRIM CODES 0 TO 15
+* A step is the rise of VOUT from the code below it, for a fixed reference.
 .control
 set num_threads=1
 let high = 1.40
@@ -36,13 +35,17 @@ while code < 16
   alter vtrim2 dc=$&level2
   alter vtrim3 dc=$&level3
   op
-  let vout_v = v(VOUT)
-  let current_na = -i(eloop)*1e9
-  echo "vout_code$&code = $&vout_v"
+  let factor = v(FB)/1.20
+  let current_na = -i(vout)*1e9
+  echo "feedback_factor_code$&code = $&factor"
+  if code > 0
+    let step_pct = 100*($previous/factor - 1)
+    echo "step_pct_code$&code = $&step_pct"
+  end
   if code = 8
     echo "divider_current_na = $&current_na"
   end
-  destroy all
+  set previous = "$&factor"
   let code = code + 1
 end
 .endc
