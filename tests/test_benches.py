@@ -67,3 +67,19 @@ def test_wake_pump_source_follows_the_curve():
 def test_wake_pump_source_refuses_a_bad_curve(curve):
     with pytest.raises(common.BenchError):
         wake.pump_source(curve)
+
+
+def test_read_pairs_known_table(tmp_path):
+    table = tmp_path / "table.txt"
+    table.write_text(" time  v(vout)\n 1.0e-06  0.5\n 2.0e-06  1.2\n\n")
+    assert common.read_pairs(table) == [(1e-6, 0.5), (2e-6, 1.2)]
+
+
+@pytest.mark.parametrize("text", [" time v(vout)\n 1e-6 0.5 0.7\n", " time v(vout)\n 1e-6 nothing\n"])
+def test_read_pairs_refuses_garbage(tmp_path, text):
+    table = tmp_path / "table.txt"
+    table.write_text(text)
+    with pytest.raises(common.BenchError):
+        common.read_pairs(table)
+    with pytest.raises(common.BenchError):
+        common.read_pairs(tmp_path / "missing.txt")

@@ -150,16 +150,26 @@ def consumption(setting, code, low=0.6, high=2.4, step=0.02):
              ".endc", ".end", ""]
     # The sweep runs downward so that each point starts from a running reference.
     spice.run("\n".join(lines), setting.folder, "consumption", ["consumption_done"])
+    rows = sorted(read_pairs(table))
+    if len(rows) < 10:
+        raise BenchError(f"the consumption sweep gave {len(rows)} points")
+    return rows
+
+
+def read_pairs(table):
+    """The (x, y) rows of a two-column table that wrdata wrote with its vector names on the first line."""
+    if not table.exists():
+        raise BenchError(f"ngspice wrote no {table}")
     rows = []
     for line in table.read_text().split("\n")[1:]:
         if line.strip():
             words = line.split()
-            if len(words) != 2:
-                raise BenchError(f"an unread line in {table}: {line!r}")
-            rows.append((float(words[0]), float(words[1])))
-    rows.sort()
-    if len(rows) < 10:
-        raise BenchError(f"the consumption sweep gave {len(rows)} points")
+            try:
+                if len(words) != 2:
+                    raise ValueError
+                rows.append((float(words[0]), float(words[1])))
+            except ValueError:
+                raise BenchError(f"an unread line in {table}: {line!r}") from None
     return rows
 
 

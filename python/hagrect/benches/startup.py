@@ -24,11 +24,7 @@ def startup(setting):
              ".endc", ".end", ""]
     # uic starts every node at zero, so the reference has to start itself on the ramp.
     spice.run("\n".join(lines), setting.folder, "startup", ["startup_done"])
-    samples = []
-    for line in table.read_text().split("\n")[1:]:
-        if line.strip():
-            time, volts = map(float, line.split())
-            samples.append((time, volts))
+    samples = common.read_pairs(table)
     return {"settle_us": settle_time(samples, BAND, RAMP) * 1e6, "trim_code": code}
 
 

@@ -48,13 +48,7 @@ def wake(setting):
     # uic starts both capacitors and every inner node at zero.
     found = spice.run("\n".join(lines), setting.folder, "wake", ["wake_done", "enable_s", "reference_enable"])
     common.reference_running(found["reference_enable"], "the moment EN rises")
-    samples = []
-    for line in table.read_text().split("\n")[1:]:
-        if line.strip():
-            words = line.split()
-            if len(words) != 2:
-                raise common.BenchError(f"an unread line in {table}: {line!r}")
-            samples.append((float(words[0]), float(words[1])))
+    samples = common.read_pairs(table)
     settle = settle_time(samples, BAND, found["enable_s"])
     return {"settle_ms": settle * 1e3, "enable_ms": found["enable_s"] * 1e3, "trim_code": code}
 
