@@ -20,7 +20,9 @@ def chain(setting):
                     "rail_v": found["rail_mean"], "vout_v": found["vout_mean"]}
 
         # SECANT STEP ON THE RAIL'S NET CURRENT
-        history.append((found["rail_mean"], found["rail_net"]))
+        # The step is taken on the starting rail. Near the clamp's knee the rail moves several mV
+        # within one run, so its mean follows from the start and is no independent variable.
+        history.append((rail, found["rail_net"]))
         model_slope = (pump(rail + DELTA) - pump(rail - DELTA)
                        - search.interpolate(table, rail + DELTA) + search.interpolate(table, rail - DELTA)) / (2 * DELTA)
         rail = search.next_rail(history, model_slope, table[0][0], table[-1][0])
