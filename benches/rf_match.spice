@@ -11,7 +11,4 @@ rsource source feed 50
 lseries feed coil {lmatch}
 rseries coil RF_OUT {rloss}
 cshunt RF_OUT VSS {cmatch}
-* Pad capacitance of the inductor's inner terminal. Without a capacitance on this node, gear
-* integration stopped with a time step too small in the first RF cycles of some runs.
-cpad coil VSS 10f
 .ends rf_match

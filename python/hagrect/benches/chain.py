@@ -1,7 +1,7 @@
 from .. import search, steady
 from . import common
 
-RUNS = 4
+RUNS = 6
 DELTA = 0.01
 
 
