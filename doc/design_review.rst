@@ -5,7 +5,9 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 concrete cases through the plan by hand from the kit's model parameters and simulated nothing.
 A second set of cases came later from another reading of the plan and the specification. This
 table keeps each finding, its fix, and the test or run that covers it. The last column says
-whether that test has run, and where its result is recorded.
+whether that test has run and gives its result. "The full run" is the run of
+`signoff run signoff/hagrect.toml` through .ci/run whose figures the README lists. Block decks
+are run by `make blocks`, at another corner by hand with the deck's corner lines changed.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +27,10 @@ whether that test has run, and where its result is recorded.
      - Each p-well on its diode's anode. D2 in its own deep n-well on N2, D3 and D4 in one deep
        n-well on VRAIL, D1 in the substrate. The kit's pw2dn and ps2dn diodes are in the schematic.
      - efficiency and regulation rows, stress scan with well diodes, reverse-charge run
-     - RESULT_R1
+     - Run. multiplier_wells block deck (tt, -8 dBm, rail held at 1.35 and 1.40 V,
+       schematic): the conduction charge against each well junction is below 2e-6 fC per cycle,
+       against 35.6 fC pumped per cycle. The junctions inside the transistor models are not
+       separated. Efficiency and regulation rows met in the full run.
    * - R2
      - VREF near 0.5 V from an lvt diode just above threshold drifts -5.3% at 70 C (ff) and +3.3%
        at 0 C (ss) from its 27 C trim.
@@ -33,14 +38,17 @@ whether that test has run, and where its result is recorded.
      - The lvt diode is biased at its zero-TC current density, so VREF is 0.65 to 0.70 V and the
        feedback factor is near 0.56.
      - function and vout_error rows at ss_cold and ff_hot, VREF temperature sweep
-     - RESULT_R2
+     - Run. reference_temp block deck (tt, schematic): VREF 0.660 V at 27 C, -0.43% at 0 C,
+       +0.92% at 70 C. function and vout_error rows met at every corner in the full run.
    * - R3
      - The clamp's knee cannot fit its window. The shunt alone needs about 0.5 V of gate swing
        from 1 uA (ff_hot) to 3 mA (ss_cold), more than the 0.45 V window.
      - serious
      - Gain at the sense node. See also S1, which shows that the sink alone gives none.
      - stress row, clamp DC bench at ff_hot and ss_cold
-     - RESULT_R3
+     - Run. clamp_ff_hot and clamp_ss_cold block decks with the reference in place
+       (schematic): 347 nA at 1.45 V at ff_hot, rail 1.797 V at 3 mA at ss_cold. The stress row
+       gave 1.905 V at ss_cold in the full run.
    * - R4
      - A 300-cycle RF run lasts 333 ns and cannot move the regulator, so a run started at
        VOUT = 1.20 V reads about 0% whatever the reference does.
@@ -49,7 +57,8 @@ whether that test has run, and where its result is recorded.
        off, checks that the reference runs there, and prints no figure when the run is not steady.
      - planted fault of a reference diode four times too wide against function_typical; pytest
        cases of the steadiness test
-     - RESULT_R4
+     - Run. The planted fault fails function_typical in the full run (VOUT 1.06 V at trim
+       code 15). The steadiness test has pytest cases.
    * - R5
      - An OTA gain range of 30 to 40 dB fails phase margin at 40 dB (ss_cold, 10 uA) and load
        error at 30 dB (70 C).
@@ -57,14 +66,18 @@ whether that test has run, and where its result is recorded.
      - Tail of about 400 nA, pass gate capacitance at most 50 fF, gain 33 dB (ff_hot) to 37 dB
        (ss_cold), trim chosen at 5 uA.
      - phase_margin row at every corner and rail end, vout_error row at both loads
-     - RESULT_R5
+     - Run. ota_gain block deck (schematic): 36.1 dB at ss_cold, 36.6 dB at tt, 37.3 dB at
+       ff_hot, so the gain sits above the planned window at ff_hot. phase_margin row: least
+       69.5 degrees (ss_cold, 10 uA, 1.95 V) in the full run. vout_error row met at both loads.
    * - R6
      - A pfet_01v8 pass device has no gate drive at ss_cold and a 1.35 V rail, so it gives less
        than the 10 uA load and the loop has no crossover.
      - serious
      - pfet_01v8_lvt pass device, with its leakage checked at ff_hot and 1.95 V.
      - phase_margin row at ss_cold and 1.35 V, DC dropout run
-     - RESULT_R6
+     - Run. pass_dropout block deck (ss_cold, 1.35 V, 10 uA, schematic): dropout 34 mV,
+       38 uA available. pass_leakage at ff_hot and 1.95 V: 4.0 nA. phase_margin met at ss_cold
+       and 1.35 V in the full run.
    * - R7
      - Start-up was judged only at 10 uA. At no load an overshoot falls back only through the
        divider current and stays out of band for about 250 us at ff_hot.
@@ -72,28 +85,32 @@ whether that test has run, and where its result is recorded.
      - The startup row runs at 0 and 10 uA, and VREF reaches the OTA through a soft-start
        low-pass of about 20 us.
      - startup row at both loads
-     - RESULT_R7
+     - Run. startup row at 0 and 10 uA: worst 91.1 us (ss_cold, 10 uA) in the full run.
    * - R8
      - Trim switches gated from the rail make the line error depend on the rail, by 0.4 to 0.6%
        when RF sets the rail away from the trim rail.
      - moderate
      - Switch on-resistance at most 0.5% of its segment at ss_cold with a 1.35 V gate.
      - vout_error row at -8 and +10 dBm, trim step table
-     - RESULT_R8
+     - Run. divider_switch block deck (ss_cold, 1.35 V gate, schematic): on-resistance
+       0.24 to 0.33% of its segment. divider_trim at each corner: steps grow from 1.06% (code 1)
+       to 2.28% (code 15), 1.49% at code 8, equal to 0.01% between corners. vout_error row met.
    * - R9
      - The CPU count left out the planted faults and the bisections.
      - moderate
      - Faults aim at short rows, bisections start from narrow brackets, and the CI wall time is
        recorded for each configuration.
      - CI wall time in the README
-     - RESULT_R9
+     - Run. 601 s of CI wall time for signoff/hagrect.toml on 8 cores, recorded in the
+       README.
    * - R10
      - The L-match loss was budgeted for a 1.65 kOhm input. Four diodes need about 1 V of RF, so
        the multiplier presents 4 to 6 kOhm and the match loses 25 to 35%.
      - moderate
      - Power budget redone for the measured input impedance, with the multiplier alone near 16%.
      - efficiency and regulation rows, which include the match
-     - RESULT_R10
+     - Run. Match tuned at tt and -8 dBm (74.4 nH, 259 fF). Efficiency at least 24.4%
+       (ss_cold) and regulation at most -10.25 dBm (ss_cold) in the full run.
    * - S1
      - With a fixed sink the stacked diodes carry a constant current, so the sense node follows
        VRAIL one for one. Gate swing plus stack spread is 0.8 V against a 0.45 V window.
@@ -101,19 +118,28 @@ whether that test has run, and where its result is recorded.
      - The stack runs from VRAIL to VSS and its current is mirrored by a PMOS into the sense node
        against the sink, so the sense node has real gain.
      - clamp DC bench, stress row
-     - RESULT_S1
+     - Run. As R3. The stack runs from VRAIL to VSS and its current is mirrored into the
+       sense node.
    * - S2
      - The clamp is a second feedback loop on the 10 nF rail. Its high-impedance sense node and
        large shunt gate leave little phase margin, and a 333 ns stress run cannot show ringing.
      - serious
-     - RESULT_S2_FIX
+     - A 2 pF MIM lead capacitor from VRAIL to the sense node and 2 pF on the stack node.
+       Project rows clamp_phase_margin (3 mA), clamp_phase_margin_light (0.1 to 1 mA) and
+       clamp_step at every corner.
      - clamp step bench (0 to 3 mA into the rail, 50 us, no RF)
-     - RESULT_S2
+     - Run. Least margins 61.3 degrees at 3 mA (ff_hot) and 50.1 degrees at 0.1 mA
+       (ss_cold), step peak 1.926 V (ss_cold), all in the full run on the schematic. The light
+       current margin is thin and must be run again on the extracted clamp.
    * - S3
      - Wake-up was shown only on a stiff 10 us ramp. On the pump's microamps the rail rises over
        about 1 ms, or falls to about 0.7 V when EN joins the two capacitors, and a start-up leg
        driven by a fast edge never fires.
      - serious
-     - A DC-coupled start-up leg in the reference, shown on slow ramps from zero and from 0.7 V.
-     - reference start-up bench; a wake row with the rail fed from the pump's curve
-     - RESULT_S3
+     - A DC-coupled start-up leg in the reference, shown on slow ramps from zero and from a
+       sagged rail.
+     - reference start-up bench; the wake row, with the rail fed from the pump's measured
+       current curve, both capacitors empty and EN rising at 1.40 V
+     - Run. reference_startup block deck: the reference starts on slow ramps from zero and
+       from a sagged rail. Project row wake at every corner: at most 0.406 ms (ss_cold, 10 uA)
+       in the full run.

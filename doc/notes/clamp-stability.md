@@ -1,6 +1,6 @@
 # Clamp stability
 
-The clamp closes a loop on the 10 nF rail. The rail capacitor integrates the difference between pump and shunt current, so the loop already has one pole at the origin, and SENSE adds a second. SENSE must therefore follow the rail with a flat response near the crossover. A 2 pF MIM capacitor from VRAIL to SENSE provides this lead, and a 10 pF MIM capacitor from STACK to VSS speeds up the response to a fast step.
+The clamp closes a loop on the 10 nF rail. The rail capacitor integrates the difference between pump and shunt current, so the loop already has one pole at the origin, and SENSE adds a second. SENSE must therefore follow the rail with a flat response near the crossover. A 2 pF MIM capacitor from VRAIL to SENSE provides this lead, and a 2 pF MIM capacitor from STACK to VSS speeds up the response to a fast step.
 
 ## Benches
 
