@@ -104,8 +104,10 @@ def next_rail(history, model_slope, low, high, largest_step=0.05):
     slope = model_slope
     if len(history) > 1:
         before, net_before = history[-2]
-        if rail != before and (net - net_before) / (rail - before) < 0:
-            slope = (net - net_before) / (rail - before)
+        if rail != before:
+            secant = (net - net_before) / (rail - before)
+            if secant < 0:
+                slope = secant
     if not slope < 0:
         raise SearchError(f"the rail's net current does not fall as the rail rises near {rail:.4g} V")
     step = max(-largest_step, min(largest_step, -net / slope))

@@ -95,7 +95,7 @@ def choose_trim(setting):
              "xdut 0 VRAIL VOUT VRAIL TRIM3 TRIM2 TRIM1 TRIM0 0 hagrect",
              *(f"vtrim{bit} TRIM{bit} 0 0" for bit in range(4)),
              load_line(TRIM_LOAD),
-             ".control", "set num_threads=1"]
+             ".control"]
     for code in CODES:
         lines += [f"alter vtrim{bit} dc={TRIM_RAIL if code >> bit & 1 else 0}" for bit in range(4)]
         lines += ["op", f"let code{code} = v(VOUT)", f"let reference{code} = v(xdut.vref)", f"print code{code} reference{code}"]
@@ -117,8 +117,7 @@ def pump_curve(setting, rails, cycles=150, window=50):
     """Average pump current into a held rail at each of the given voltages, as (rail, current) pairs.
 
     Each rail is its own run, with the inner nodes started at their ideal stage voltages. A rail
-    altered within one run starts from a leakage-divided point, and at 1.90 V one mismatch sample
-    stopped with a time step too small.
+    altered within one run would start from the multiplier's leakage-divided point instead.
     """
     stop, start = cycles * PERIOD, (cycles - window) * PERIOD
     curve = []
@@ -130,7 +129,7 @@ def pump_curve(setting, rails, cycles=150, window=50):
                  f".ic v(xpump.N1)={rail / 4:.6g} v(xpump.N2)={rail / 2:.6g} v(xpump.N3)={3 * rail / 4:.6g}",
                  f".tran {PERIOD / STEPS_PER_PERIOD:.6g} {stop:.6g}",
                  f".meas tran pump avg i(vhold) from={start:.6g} to={stop:.6g}",
-                 ".control", "set num_threads=1", "run", ".endc", ".end", ""]
+                 ".end", ""]
         found = spice.run("\n".join(lines), setting.folder, f"pump_curve{index}", ["pump"])
         # The pump's current enters the held source at its positive node, so it reads positive.
         curve.append((rail, found["pump"]))
@@ -150,7 +149,7 @@ def consumption(setting, code, low=0.6, high=2.4, step=0.02):
              f"vrail VRAIL 0 {high}",
              "xdut " + " ".join(dut(code, rf="0")) + " hagrect",
              load_line(setting.iload),
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             ".control", "set wr_singlescale", "set wr_vecnames",
              f"dc vrail {high} {low} {-step}",
              f"wrdata {table.name} -i(vrail)", "echo consumption_done = 1",
              ".endc", ".end", ""]
@@ -198,7 +197,8 @@ def rf_deck(setting, code, rail, title, cycles=300, window=100, saves=(), contro
              f".meas tran vout_low min v(VOUT) from={start:.6g} to={stop:.6g}",
              f".meas tran rail_mean avg v(VRAIL) from={start:.6g} to={stop:.6g}",
              ".meas tran reference_start find v(xdut.vref) at=0"]
-    lines += [".control", "set num_threads=1", *(control or ["run"]), ".endc"]
+    if control:
+        lines += [".control", *control, ".endc"]
     return "\n".join(lines + [".end", ""])
 
 

@@ -18,7 +18,7 @@ def startup(setting):
              "vrail_probe VRAIL rail_cap 0", "xrail rail_cap 0 storage_cap",
              "vout_probe VOUT out_cap 0", "xout out_cap 0 storage_cap",
              common.load_line(setting.iload),
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran {STEP:.6g} {STOP:.6g} 0 {STEP * 10:.6g} uic",
              f"wrdata {table.name} v(VOUT)", "echo startup_done = 1",
              ".endc", ".end", ""]

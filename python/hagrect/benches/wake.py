@@ -41,7 +41,7 @@ def wake(setting):
 
              ".meas tran enable_s when v(latch)=0.5 rise=1",
              ".meas tran reference_enable find v(xdut.vref) when v(latch)=0.5 rise=1",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran {STEP:.6g} {STOP:.6g} 0 {STEP:.6g} uic",
              f"wrdata {table.name} v(VOUT)", "echo wake_done = 1",
              ".endc", ".end", ""]
