@@ -6,7 +6,7 @@ Three faults stopped whole-circuit RF runs in CI while the same runs passed by h
 
 Some RF runs stopped in their first few cycles with a time step too small. The node named differed from run to run: the node between the match inductor and its series resistance, RF_IN, or the branch of the source that held the rail. One was a pump-curve run at tt, -8 dBm and a 1.90 V rail (mismatch sample 7), another at ss_cold and 1.80 V, another the chain run of the planted reference fault. All used gear integration. Runs through signoff use its start-up file with ngbehavior=hsa, and a run by hand without that file passed, which hid the fault at first.
 
-The failures came and went with small changes. A 10 fF capacitor on the inductor's node, a step of T/100 or a ramp on the source's amplitude each cleared one case and broke another. Removing D2's p-well junction cleared all of them, but the junction is real and stays. Trapezoidal integration passed every failing case, so the benches now use it. The earlier drift of the inner nodes under trapezoidal integration came from the junctions' series resistance, removed since (see the note on the well junctions). At tt the pump bench gives 28.9% with trapezoidal and 28.3% with gear integration, which we take as the numerical spread of a run at T/50.
+The failures came and went with small changes. A 10 fF capacitor on the inductor's node, a step of T/100 or a ramp on the source's amplitude each cleared one case and broke another. Removing D2's p-well junction cleared all of them, but the junction is real and stays. Trapezoidal integration passed every failing case, so the benches now use it. The earlier drift of the inner nodes under trapezoidal integration came from the junctions' series resistance, removed since (see the note on the well junctions). On the schematic at tt, the pump bench gives 28.9% with trapezoidal integration and gave 28.3% with gear integration, each in a full CI run. We take the difference as the numerical spread of a run at T/50.
 
 ## Pump current at several rails
 
