@@ -6,9 +6,9 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlist blocks sim test pytest signoff clean
+.PHONY: all netlist layout blocks sim test pytest signoff clean
 
-all: netlist
+all: netlist layout
 
 # NETLISTS
 netlist: $(NETLISTS) build/models/junctions.spice
@@ -33,6 +33,18 @@ build/models/junctions.spice: $(KIT_DIODES)
 	    if (line ~ /^\+ rs = /) line = "+ rs = 0"; if (line !~ /^\*/ && line !~ /^[ \t]*$$/) print line } \
 	  /^\.ends/ { keep = 0 }' $< > $@
 	@test $$(grep -c '^+ rs = 0' $@) -eq 2
+
+# LAYOUT
+# Each script draws its block with the kit's generators in build/layout/ and writes CELL.mag and CELL.gds there.
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@, see $(@D)/$*.log"; exit 1; }
 
 # BLOCK BENCHES
 # Design aids, run by hand at the corner each deck names, with the leaves as subcircuits.
@@ -63,7 +75,7 @@ test: pytest signoff
 pytest:
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  start=$$(date +%s); \
