@@ -6,10 +6,20 @@ vrail VRAIL 0 {vdd}
 xreference VRAIL VREF VBN 0 reference
 
 * REGULATOR
-* EN is tied high and the trim code is 8 (TRIM3 high).
+* EN is tied high.
 xota INP VREF GATE VBN VRAIL VRAIL 0 ota
 xpass VRAIL GATE VOUT VRAIL pass
-xdivider VOUT FB 0 0 0 VRAIL 0 divider
+xdivider VOUT FB TRIM0 TRIM1 TRIM2 TRIM3 0 divider
+
+* TRIM PINS
+* The figure is taken at trim code 8, the middle of the range, unless --at code= names another.
+.param code=8
+.param bit3='floor(code/8)' bit2='floor(code/4)-2*floor(code/8)'
+.param bit1='floor(code/2)-2*floor(code/4)' bit0='code-2*floor(code/2)'
+vtrim3 TRIM3 0 {vdd*bit3}
+vtrim2 TRIM2 0 {vdd*bit2}
+vtrim1 TRIM1 0 {vdd*bit1}
+vtrim0 TRIM0 0 {vdd*bit0}
 
 * LOOP BREAK
 * The inductor closes the loop at DC and opens it for AC, so INP carries the 1 V test signal alone.

@@ -9,7 +9,18 @@ rfeed feed VRAIL 10
 xrail VRAIL 0 storage_cap
 xout VOUT 0 storage_cap
 rsource RF_IN 0 50
-xdut RF_IN VRAIL VOUT VRAIL VRAIL 0 0 0 0 hagrect
+xdut RF_IN VRAIL VOUT VRAIL TRIM3 TRIM2 TRIM1 TRIM0 0 hagrect
+
+* TRIM PINS
+* The figure is taken at trim code 8, the middle of the range, unless --at code= names another.
+* Each pin follows the rail's ramp when its bit is set.
+.param code=8
+.param bit3='floor(code/8)' bit2='floor(code/4)-2*floor(code/8)'
+.param bit1='floor(code/2)-2*floor(code/4)' bit0='code-2*floor(code/2)'
+vtrim3 TRIM3 0 pwl(0 0 10u {vdd*bit3})
+vtrim2 TRIM2 0 pwl(0 0 10u {vdd*bit2})
+vtrim1 TRIM1 0 pwl(0 0 10u {vdd*bit1})
+vtrim0 TRIM0 0 pwl(0 0 10u {vdd*bit0})
 
 * The rail ramps up so that the reference starts itself, and the average is taken once VOUT has settled.
 .tran 50n 400u 0 100n uic
