@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlist layout blocks sim test pytest signoff clean
+.PHONY: all netlist layout pictures blocks sim test pytest signoff clean
 
 all: netlist layout
 
@@ -45,6 +45,13 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@, see $(@D)/$*.log"; exit 1; }
+
+# LAYOUT PICTURES
+# Generated PNGs for the datasheet, committed.
+pictures: $(DRAWN:%=doc/layout/%.png)
+
+doc/layout/%.png: build/layout/%.gds doc/layout/render.py
+	klayout -zz -r doc/layout/render.py -rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # BLOCK BENCHES
 # Design aids, run by hand at the corner each deck names, with the leaves as subcircuits.
