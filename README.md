@@ -62,6 +62,14 @@ The last four rows are the project's own. The planted fault (the reference diode
 
 Each further RF run adds about 13 s to a chain run. In the full run 67 of 99 chain runs needed two RF runs and 14 needed three, so we estimate the longest at about 56 s.
 
+## How the RF benches work
+
+The chain bench chooses the trim code at 27 C, with no mismatch, a 1.40 V rail and a 5 uA load, and holds it for the row. It estimates the rail's equilibrium from two short pump runs with the rail held and from the front end's DC consumption against the rail. It then starts the whole circuit from its DC operating point at that rail, with the RF off, and runs 300 carrier cycles (333 ns). The figure is the DC deviation of VOUT from 1.20 V plus the peak ripple over the last 100 cycles. A run whose rail or pass current is not steady prints no figure, and the bench moves the starting rail by a secant step and runs again.
+
+300 cycles cannot show the regulator moving. The output capacitor holds VOUT for microseconds, so every RF run reads steady at VOUT because it starts from the regulator's own operating point. The accuracy therefore comes from that operating point, and the RF run adds only the ripple and the rail's current balance. Start-up, wake and the loop's phase margin are judged by their own benches.
+
+The sensitivity and stress benches start from the same kind of operating point. The quiescent and loop decks are plain decks and cannot run the trim search, so they take trim code 8, the middle of the range. A deck run with `--at code=N` takes another code.
+
 ## Use
 
     make sim     # the chain bench at tt, 0 dBm and 5 uA
