@@ -85,3 +85,11 @@ signoff: netlist layout
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# Outside CI. Each block's short benches once at the crossings of the specification's ranges,
+# on two cores, with every run in its own folder under build/crossings/.
+.PHONY: crossings
+
+crossings: netlist layout
+	sh benches/crossings/run.sh
