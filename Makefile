@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlist layout pictures blocks sim test pytest signoff clean
+.PHONY: all netlist layout pictures blocks sim crossings test pytest signoff clean
 
 all: netlist layout
 
@@ -96,7 +96,5 @@ clean:
 # CROSSINGS
 # Outside CI. Each block's short benches once at the crossings of the specification's ranges,
 # on two cores, with every run in its own folder under build/crossings/.
-.PHONY: crossings
-
 crossings: netlist layout
 	sh benches/crossings/run.sh
