@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := multiplier clamp reference ota pass divider
+CELLS := multiplier wells clamp reference ota pass divider
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
@@ -11,7 +11,7 @@ PYTHON ?= python3
 all: netlist layout
 
 # NETLISTS
-netlist: $(NETLISTS) build/models/junctions.spice
+netlist: $(NETLISTS) build/models/junctions.spice build/blocks/wells.spice
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder.
 build/xschem/%.spice: xschem/%.sch
@@ -23,16 +23,26 @@ build/xschem/%.spice: xschem/%.sch
 # The kit's p-well and substrate junctions to deep n-well, with the series resistance set to zero.
 # ngspice divides the kit's rs by an area in um2, which leaves about 1e-11 Ohm and quantizes
 # the junction current to about 10 uA in double precision.
+# The _conduction copies also have no junction capacitance. The wells leaf uses them once the
+# multiplier is drawn, because the extracted multiplier already holds the well capacitance.
 KIT_DIODES := $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_diodes.spice
 
 build/models/junctions.spice: $(KIT_DIODES)
 	@mkdir -p $(@D)
 	awk '/^\.subckt +sky130_fd_pr__model__parasitic__diode_(pw2dn|ps2dn) /{keep=1} \
-	  keep { line = $$0; sub(/diode_pw2dn/, "diode_pw2dn_no_rs", line); sub(/diode_ps2dn/, "diode_ps2dn_no_rs", line); \
-	    gsub(/diode_ps2dn_diode/, "diode_ps2dn_no_rs_diode", line); \
-	    if (line ~ /^\+ rs = /) line = "+ rs = 0"; if (line !~ /^\*/ && line !~ /^[ \t]*$$/) print line } \
-	  /^\.ends/ { keep = 0 }' $< > $@
-	@test $$(grep -c '^+ rs = 0' $@) -eq 2
+	  keep && $$0 !~ /^\*/ && $$0 !~ /^[ \t]*$$/ { kept[++count] = $$0 } \
+	  /^\.ends/ { keep = 0 } \
+	  END { for (copy = 1; copy <= 2; copy++) { suffix = copy == 1 ? "_no_rs" : "_conduction"; \
+	    for (n = 1; n <= count; n++) { line = kept[n]; \
+	      gsub(/diode_(pw2dn|ps2dn)/, "&" suffix, line); gsub(/diodeint/, "diodeint" suffix, line); \
+	      if (line ~ /^\+ rs = /) line = "+ rs = 0"; \
+	      if (copy == 2 && line ~ /^\+ cj = /) line = "+ cj = 0"; \
+	      if (copy == 2 && line ~ /^\+ cjsw = /) line = "+ cjsw = 0"; \
+	      print line } } }' $< > $@
+	@test $$(grep -c '^\.subckt' $@) -eq 4
+	@test $$(grep -c '^+ rs = 0$$' $@) -eq 4
+	@test $$(grep -c '^+ cj = 0$$' $@) -eq 2 && test $$(grep -c '^+ cjsw = 0$$' $@) -eq 2
+	@test $$(grep -c '^\.subckt .*_conduction ' $@) -eq 2
 
 # LAYOUT
 # Each script draws its block with the kit's generators in build/layout/ and writes CELL.mag and CELL.gds there.

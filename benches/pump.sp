@@ -8,12 +8,14 @@
 xmatch RF_IN 0 rf_match pav_dbm={pav_dbm}
 
 * MULTIPLIER INTO A HELD RAIL
-xdut RF_IN VRAIL 0 multiplier
+* Each deep n-well port is tied to its hold node, as in the front end's top level.
+xdut RF_IN VRAIL 0 N1 N2 N3 N2 VRAIL multiplier
+xwells N1 N2 N3 N2 VRAIL 0 wells
 vhold hold 0 {vhold}
 rhold hold VRAIL 0.1
 
 * IDEAL STAGE VOLTAGES
-.ic v(xdut.N1)={vhold/4} v(xdut.N2)={vhold/2} v(xdut.N3)={3*vhold/4}
+.ic v(N1)={vhold/4} v(N2)={vhold/2} v(N3)={3*vhold/4}
 
 .save i(vhold)
 .tran {period/50} {cycles*period} 0 {period/50}

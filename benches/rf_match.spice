@@ -3,7 +3,7 @@
 .subckt rf_match RF_OUT VSS pav_dbm=-8
 .param frequency=900meg
 .param amplitude={sqrt(8*50*1e-3*pwr(10, pav_dbm/10))}
-.param lmatch=74.4n cmatch=259f
+.param lmatch=111.3n cmatch=115.9f
 .param rloss={2*3.14159265*frequency*lmatch/40}
 
 vsource source VSS dc 0 sin(0 {amplitude} {frequency})

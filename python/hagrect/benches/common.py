@@ -87,6 +87,35 @@ def nominal_at_trim_temperature():
     return f".temp {TRIM_TEMP}\n.param mc_mm_switch=0"
 
 
+# MULTIPLIER
+# Two diodes a stage. The inner nodes are N1 to N(DIODES - 1), the even ones hold nodes, and
+# VRAIL is the last node.
+DIODES = 4
+
+
+def inner_nodes():
+    return [f"N{k}" for k in range(1, DIODES)]
+
+
+def hold_nodes():
+    return [f"N{k}" for k in range(2, DIODES, 2)]
+
+
+def rectifier(rf, rail):
+    """Instance lines of the multiplier and its wells leaf, wired as in the front end's top level.
+
+    Each deep n-well port is tied to its hold node, and the last one to the rail.
+    """
+    inner, hold = " ".join(inner_nodes()), " ".join(hold_nodes())
+    return [f"xpump {rf} {rail} 0 {inner} {hold} {rail} multiplier",
+            f"xwells {inner} {hold} {rail} 0 wells"]
+
+
+def stage_voltages(rail):
+    """An .ic line that starts each inner node at its share of the rail."""
+    return ".ic " + " ".join(f"v({node})={rail * k / DIODES:.6g}" for k, node in enumerate(inner_nodes(), 1))
+
+
 # TRIM SEARCH
 def choose_trim(setting):
     """Trim code at 27 C, no mismatch, rail 1.40 V and 5 uA, from one operating point per code."""
@@ -124,9 +153,9 @@ def pump_curve(setting, rails, cycles=150, window=50):
     for index, rail in enumerate(rails):
         lines = [head(setting, "hagrect pump curve"),
                  f"xsource RF_IN 0 rf_match pav_dbm={setting.pav_dbm}",
-                 "xpump RF_IN VRAIL 0 multiplier",
+                 *rectifier("RF_IN", "VRAIL"),
                  f"vhold VRAIL 0 {rail}",
-                 f".ic v(xpump.N1)={rail / 4:.6g} v(xpump.N2)={rail / 2:.6g} v(xpump.N3)={3 * rail / 4:.6g}",
+                 stage_voltages(rail),
                  f".tran {PERIOD / STEPS_PER_PERIOD:.6g} {stop:.6g}",
                  f".meas tran pump avg i(vhold) from={start:.6g} to={stop:.6g}",
                  ".end", ""]

@@ -10,6 +10,8 @@ We saw this in a DC sweep of one pw2dn junction of 96 um2. Its current read exac
 
 ## Fix
 
-The Makefile derives build/models/junctions.spice from the kit's diode models at build time. The two subcircuits keep every kit parameter and their corner switches, take the suffix _no_rs, and have rs = 0. The multiplier's schematic uses these two names, and spice/hagrect.spice includes the file. Nothing from the kit is copied into the repository.
+The Makefile derives build/models/junctions.spice from the kit's diode models at build time. The two subcircuits keep every kit parameter and their corner switches, take the suffix _no_rs, and have rs = 0. spice/hagrect.spice includes the file. Nothing from the kit is copied into the repository.
+
+The same file holds two more copies with the suffix _conduction, which also have cj = 0 and cjsw = 0. The junctions now sit in the wells leaf, and once the multiplier is drawn its extraction holds their capacitance, so the wells leaf uses the _conduction copies and each junction counts once. Counted twice, they would put about 60 fF more on RF_IN and detune the fixed match (finding T2 of the design review). The Makefile checks that it wrote four subcircuits, two of them _conduction copies, four zero series resistances, and two zero area and two zero sidewall capacitances.
 
 At the junction currents of this design (picoamperes to microamperes), the kit's intended series resistance of a few ohms would drop microvolts, so leaving it out changes no result we report.
