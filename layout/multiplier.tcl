@@ -1,13 +1,10 @@
-# Dickson multiplier of two stages: four diode-connected nfet_01v8_lvt and five cap_mim_m3_1.
-# Coordinates are in um. Diodes sit in a row at the bottom, node tracks in metal3 run above
-# them, and the capacitors stand in a row above the tracks.
-
 # A cell left from an earlier run would be loaded and drawn over.
 file delete -force multiplier.mag
 load multiplier
 snap internal
 box values 0 0 0 0
 
+# Coordinates are in um.
 proc internal {um} {
     return [expr {int(round($um * 200))}]
 }
