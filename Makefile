@@ -67,7 +67,7 @@ doc/layout/%.png: build/layout/%.gds doc/layout/render.py
 # Design aids, run by hand at the corner each deck names, with the leaves as subcircuits.
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 
-blocks: $(CELLS:%=build/blocks/%.spice) build/blocks/corners.lib build/models/junctions.spice
+blocks: $(CELLS:%=build/blocks/%.spice) build/blocks/corners.lib build/models/junctions.spice build/extracted/multiplier.spice
 	@cd build/blocks && for deck in $(BLOCK_DECKS); do \
 	  name=$$(basename $$deck .sp); \
 	  ngspice -b ../../$$deck > $$name.log 2>&1 || { echo "$$name failed, see build/blocks/$$name.log"; exit 1; }; \
@@ -77,6 +77,11 @@ blocks: $(CELLS:%=build/blocks/%.spice) build/blocks/corners.lib build/models/ju
 build/blocks/%.spice: build/xschem/%.spice
 	@mkdir -p $(@D)
 	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $< > $@
+
+# The well-junction deck simulates the drawn multiplier, whose schematic is far off the match.
+build/extracted/multiplier.spice: build/layout/multiplier.gds build/xschem/multiplier.spice
+	signoff extract signoff/multiplier.toml multiplier
+	@test -s $@
 
 build/blocks/corners.lib: benches/blocks/corners.lib
 	@mkdir -p $(@D)
