@@ -328,19 +328,3 @@ T {1 pF from VRAIL to VSS, top plate on VRAIL. The lead network no longer
 couples the carrier ripple onto the shunt's gate, so the rail ripple at
 +10 dBm grew from 66 to 97 mV peak to peak and the reverse voltage of the
 multiplier's last diode rose by 20 mV at ss_cold. This unit takes it back.} 1200 290 0 0 0.25 0.25 {}
-T {ESTIMATED WIRE LOADS} -200 460 0 0 0.4 0.4 {}
-T {Estimated wire loads, removed once the block is drawn. Twice the first estimate, for margin.} -200 490 0 0 0.25 0.25 {}
-C {devices/capa.sym} 0 560 0 0 {name=C7
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 530 0 1 {name=l158 sig_type=std_logic lab=SENSE}
-C {devices/lab_pin.sym} 0 590 0 1 {name=l159 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 150 560 0 0 {name=C8
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 150 530 0 1 {name=l160 sig_type=std_logic lab=STACK}
-C {devices/lab_pin.sym} 150 590 0 1 {name=l161 sig_type=std_logic lab=VSS}

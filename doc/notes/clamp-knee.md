@@ -42,6 +42,10 @@ Schematic, block benches clamp_tt, clamp_ss_cold, clamp_ff_hot and clamp_unbiase
 
 The ff_hot curve reaches 0.5 uA near 1.48 V, so the fast and hot end of the window holds by about 30 mV. With VBN at zero the clamp takes the same 63 nA at tt, because the mirror sets the current and only SENSE moves, to 71 mV across the string.
 
+The same decks on the extracted clamp (build/extracted/clamp.spice from `signoff extract signoff/clamp.toml clamp`, copied in as clamp.spice) gave 0.35 uA at 1.45 V (ff_hot), 1.785 V at 3 mA (ss_cold), 64 nA at 1.40 V (tt), and 64 nA with SENSE at 71 mV with VBN at zero.
+
+The quiescent row (`signoff sim signoff/hagrect.toml quiescent --corner tt`) gave 0.926 uA for clamp, reference and regulator, on the schematic and with the extracted clamp alike.
+
 Before the redesign, with VBN from an ideal 50 nA unit diode, the same benches gave 0.35 uA at 1.45 V (ff_hot), 1.80 V at 3 mA (ss_cold) and 63 nA at 1.40 V (tt).
 
 ## Mirror units

@@ -29,6 +29,24 @@ Schematic with the estimated wire loads doubled and the reference in place, runs
 
 With the first estimate of the wire loads (10 fF and 5 fF) the least margin rose by about 0.4 degree. With 100 fF on SENSE and 50 fF on STACK it fell to 56.6 degrees, at 3 mA and ss_cold, and the peak rose to 1.874 V.
 
+## Extracted clamp
+
+With the clamp drawn (clamp layout note) the estimated wire loads left the schematic, and signoff/hagrect.toml gives the clamp its layout, so these runs simulate the extracted clamp with the schematic reference, `signoff sim signoff/hagrect.toml clamp_loop clamp_step --corner CORNER`:
+
+| Corner | Margin at 3 mA (deg) | Least margin, 10 uA to 2 mA (deg) | Rail before step (V) | Peak rail (V) | Rail after 50 us (V) |
+|---|---|---|---|---|---|
+| tt | 61.7 | 61.2 at 0.1 mA | 1.634 | 1.789 | 1.704 |
+| ss_cold | 59.1 | 60.0 at 50 uA | 1.725 | 1.871 | 1.786 |
+| ff_hot | 64.1 | 62.2 at 0.12 mA | 1.508 | 1.678 | 1.593 |
+
+| Pump current | 10 uA | 20 uA | 50 uA | 0.1 mA | 0.12 mA | 0.15 mA | 0.2 mA | 0.3 mA | 0.5 mA | 1 mA | 2 mA | 3 mA |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt (deg) | 75.5 | 67.5 | 61.4 | 61.2 | 61.6 | 62.3 | 63.3 | 65.0 | 66.9 | 67.8 | 65.0 | 61.7 |
+| ss_cold (deg) | 71.4 | 63.9 | 60.0 | 61.4 | 62.2 | 63.2 | 64.6 | 66.5 | 68.2 | 67.7 | 63.1 | 59.1 |
+| ff_hot (deg) | 80.0 | 72.6 | 64.5 | 62.3 | 62.2 | 62.3 | 62.8 | 63.8 | 65.5 | 67.3 | 66.4 | 64.1 |
+
+The extraction puts 39 fF of wiring on SENSE, about twice the doubled estimate, and the least margin fell by 0.5 degree at 3 mA and ss_cold. The stress bench on the extracted clamp (`signoff sim signoff/hagrect.toml stress --corner CORNER`) gave 1.845 V at tt, 1.897 V at ss_cold and 1.787 V at ff_hot, against 1.95 V.
+
 ## First cuts
 
 - Without the lead capacitor the clamp loop bench gave 22 degrees at tt, 21 at ss_cold and 24 at ff_hot. That cut had one mirror unit, one sink unit and 4.6 MOhm. The crossover at 0.6 MHz lay far above the pole at SENSE.
