@@ -91,7 +91,7 @@ The series resistor sets a real zero in the lead. A smaller resistor slows the s
 
 ## Stress at +10 dBm
 
-The old 2 pF lead also coupled the carrier ripple of the rail onto the shunt's gate, so the shunt absorbed part of it. Through the series resistor SENSE no longer follows at 900 MHz. In the stress bench at ss_cold the ripple on VRAIL grew from 66 to 97 mV peak to peak, and the reverse voltage of the multiplier's last diode (the worst pair, between VRAIL and N3) rose from 1.905 to 1.926 V. A 1 pF MIM from VRAIL to VSS in the clamp takes it back. It leaves the clamp loop and the step unchanged to within 0.1 degree and 1 mV.
+The old 2 pF lead also coupled the carrier ripple of the rail onto the shunt's gate, so the shunt absorbed part of it. Through the series resistor SENSE no longer follows at 900 MHz. In a hand run of the stress bench's last RF deck at ss_cold, with the rail started at 1.775 V, the ripple on VRAIL grew from 66 to 97 mV peak to peak with the new lead, and the reverse voltage of the multiplier's last diode (the worst pair, between VRAIL and N3) rose from 1.918 to 1.926 V. The stress row itself went from 1.905 to 1.926 V. A 1 pF MIM from VRAIL to VSS in the clamp takes it back. It leaves the clamp loop and the step unchanged to within 0.1 degree and 1 mV.
 
 Schematic, `signoff sim signoff/hagrect.toml stress --corner CORNER`:
 
@@ -101,3 +101,5 @@ Schematic, `signoff sim signoff/hagrect.toml stress --corner CORNER`:
 | series resistor in the lead, no bypass | not run | 1.926 | not run |
 | as above, 0.25 pF directly from VRAIL to SENSE | not run | 1.905 | not run |
 | as above, 1 pF bypass from VRAIL to VSS (kept) | 1.847 | 1.897 | 1.793 |
+
+The last two rows ran on the schematic's netlist with the capacitor added by hand, before it entered the schematic as C9.
