@@ -1,6 +1,6 @@
 # Crossings of the specification's ranges
 
-The specification's corners pair each process end with one end of every other range. ss_cold is slow, cold, at the low rail and with high resistors and capacitors, and ff_hot is the opposite. The ranges also allow the crossings below, and we run each block's short benches once at each of them before the corners count as closed. `make crossings` runs them outside CI on the schematics of all six blocks, on two cores, with each run in its own folder under build/crossings/.
+The specification's corners pair each process end with one end of every other range. ss_cold is slow, cold, at the low rail and with high resistors and capacitors, and ff_hot is the opposite. The ranges also allow the crossings below, and we run each block's short benches once at each of them before the corners count as closed. `make crossings` runs them outside CI, on two cores, with each run in its own folder under build/crossings/.
 
 | Crossing | Process | Rail (V) | Temperature (C) | Resistors and capacitors | Set by |
 |---|---|---|---|---|---|
@@ -31,7 +31,7 @@ Only the loop bench takes its rail from the corner. The pump bench holds its rai
 
 ## Commands
 
-`make crossings` runs benches/crossings/run.sh, which makes these calls. Every figure in the next section comes from them, on the schematics.
+`make crossings` runs benches/crossings/run.sh, which makes these calls. Every figure in the next section comes from them.
 
     signoff sim -j 2 benches/crossings/crossings.toml pump clamp_step clamp_loop startup loop --samples 0 --corner ss_cold --at temp=70 --out build/crossings/ss_hot
     signoff sim -j 2 benches/crossings/crossings.toml pump clamp_step clamp_loop startup loop --samples 0 --corner ff_hot --at temp=0 --out build/crossings/ff_cold
@@ -43,31 +43,28 @@ Only the loop bench takes its rail from the corner. The pump bench holds its rai
 
 ## Results
 
-Schematic. The loop figure is the worst over loads of 0 and 10 uA and rails of 1.35 and 1.95 V, except at the two rail crossings, where it is the worst over both loads at that crossing's rail. "Own rail" marks a bench that sets its own rail, where a rail crossing does not apply.
+These figures come from `make crossings` with the multiplier and the clamp drawn and extracted, and the reference, OTA, pass device and divider as schematics. The loop figure is the worst over loads of 0 and 10 uA and rails of 1.35 and 1.95 V, except at the two rail crossings, where it is the worst over both loads at that crossing's rail. The clamp_loop light figure is the least over its row's eleven pump currents from 10 uA to 2 mA. "Own rail" marks a bench that sets its own rail, where a rail crossing does not apply.
 
 | Figure | Limit | ss_hot | ff_cold | ff_hot_low_rail | ss_cold_high_rail | ss_cold_low_passives | ff_hot_high_passives |
 |---|---|---|---|---|---|---|---|
-| pump efficiency at -8 dBm (%) | at least 12 | 22.9 | 30.3 | own rail | own rail | 24.6 | 31.5 |
-| clamp_step knee, rail at 1 uA (V) | none | 1.566 | 1.680 | own rail | own rail | 1.763 | 1.481 |
-| clamp_step peak rail (V) | at most 1.95 | 1.797 | 1.854 | own rail | own rail | **1.955, missed** | 1.691 |
-| clamp_loop margin at 3 mA (deg) | at least 50 | 63.9 | 61.3 | own rail | own rail | 58.8 | 66.0 |
-| clamp_loop least margin, 0.1 to 1 mA (deg) | at least 50 | 52.9 | 51.0 | own rail | own rail | 50.2 | 54.1 |
-| startup settling, 0 and 10 uA (us) | at most 200 | 85.9 | 56.7 | own rail | own rail | 59.3 | 90.3 |
+| pump efficiency at -8 dBm (%) | at least 12 | 26.6 | 28.5 | own rail | own rail | 26.5 | 28.7 |
+| clamp_step knee, rail at 1 uA (V) | none | 1.559 | 1.672 | own rail | own rail | 1.756 | 1.473 |
+| clamp_step peak rail (V) | at most 1.95 | 1.739 | 1.813 | own rail | own rail | 1.912 | 1.635 |
+| clamp_loop margin at 3 mA (deg) | at least 50 | 61.3 | 61.3 | own rail | own rail | 63.0 | 60.4 |
+| clamp_loop least margin, 10 uA to 2 mA (deg) | at least 50 | 62.3 | 60.4 | own rail | own rail | 59.5 | 63.2 |
+| startup settling, 0 and 10 uA (us) | at most 200 | 87.1 | 58.2 | own rail | own rail | 60.3 | 91.9 |
 | startup trim code | range 0 to 15 | 7 | 11 | own rail | own rail | 3 | 14 |
 | loop phase margin (deg) | at least 50 | 71.0 | 72.8 | 77.8 | 69.5 | 73.7 | 70.7 |
 
-At ss_cold the clamp step peaks at 1.926 V nominal and at 1.908 to 1.931 V over the 8 mismatch samples, so clamp_step_mismatch is met there. Its knee is 1.733 V.
+At ss_cold the clamp step peaks at 1.871 V nominal and at 1.863 to 1.877 V over the 8 mismatch samples, so clamp_step_mismatch is met there.
 
-Every block works at every crossing. The clamp misses its step row at ss_cold_low_passives, and `make crossings` fails for that reason. The trim spans codes 3 to 14 over the crossings, so it keeps one code in hand at ff_hot_high_passives.
+Every block works and every row is met at every crossing. The trim spans codes 3 to 14 over the crossings, so it keeps one code in hand at ff_hot_high_passives. `make crossings` ended with exit 0.
 
 ## Clamp at ss with low passives
 
-At ss_cold_low_passives the knee lies 30 mV above ss_cold's, and the overshoot above the knee is 0.192 V at both corners. The rise in the peak is therefore the knee's, not the loop's.
+Before its repair, the clamp missed at ss_cold_low_passives. Its knee lay 30 mV above ss_cold's, and the step peaked at 1.955 V nominal and at 1.936 to 1.961 V over 8 mismatch samples. The stress bench read 1.959 V across D4, between VRAIL and N3. These runs were made on the schematics of all six blocks, with the clamp and the multiplier as they stood before the repair and the resizing.
 
-- Over 8 mismatch samples the step peaks at 1.936 to 1.961 V, and 5 samples exceed 1.95 V (`signoff sim -j 2 benches/crossings/crossings.toml clamp_step --corner ss_cold_low_passives --samples 8`).
-- The specification's stress row is missed there too. The stress bench reads 1.959 V across D4, between VRAIL and N3, at a rail of 1.825 V. At ff_hot_high_passives it reads 1.716 V (`signoff sim -j 2 benches/crossings/crossings.toml stress --corner ss_cold_low_passives,ff_hot_high_passives`, about two minutes per corner).
-
-Low resistors move the knee in two ways. The clamp's own res_high_po pull-down at SENSE takes more current, and the reference's current, which scales as 1/R, raises the current of each sink unit by about a third. We read the sink current, and split the two causes, in copies of the clamp_step deck that signoff wrote for ss_cold and for ss_cold_low_passives, with a probe on one sink unit and, for the table below, the reference replaced by an ideal current into one sink unit:
+Low resistors move the knee in two ways. The clamp's own res_high_po pull-down at SENSE takes more current, and the reference's current, which scales as 1/R, raises the current of each sink unit by about a third. We split the two causes in copies of the clamp_step deck for ss_cold and ss_cold_low_passives, with the reference replaced by an ideal current into one sink unit:
 
 | Passives | Bias of one sink unit (nA) | Knee (V) | Peak (V) |
 |---|---|---|---|
@@ -75,22 +72,22 @@ Low resistors move the knee in two ways. The clamp's own res_high_po pull-down a
 | low | 40.3 | 1.755 | 1.939 |
 | high | 54.1 | 1.746 | 1.935 |
 
-The clamp's own pull-down accounts for about 60% of the rise and the reference's current for the rest. Both are the clamp's to absorb, since a beta-multiplier's current follows its resistor by design. We left the clamp unchanged.
+The clamp's own pull-down accounted for about 60% of the rise and the reference's current for the rest. The repaired clamp (see the note on clamp stability) peaks 84 mV lower at this crossing, and the stress bench on the drawn blocks reads 1.846 V at a rail of 1.813 V (`signoff sim -j 1 benches/crossings/crossings.toml stress --corner ss_cold_low_passives`).
 
 ## Whole front end by hand
 
-The chain bench at 0 dBm and 5 uA gives these output errors, against the function row's 5%:
+The chain bench at 0 dBm and 5 uA gives these output errors, against the function row's 5%, with the multiplier and the clamp extracted:
 
 | Crossing | Output error (%) | Trim code |
 |---|---|---|
-| ss_hot | 1.02 | 7 |
+| ss_hot | 1.01 | 7 |
 | ff_cold | 0.67 | 11 |
+| ss_cold_low_passives | 0.71 | 3 |
 | ff_hot_high_passives | 0.70 | 14 |
-| ss_cold_low_passives | no figure | none |
 
-The commands were `signoff sim -j 2 benches/crossings/crossings.toml chain --samples 0 --at pav_dbm=0 --at iload=5e-6` with `--corner ss_cold --at temp=70`, with `--corner ff_hot --at temp=0`, and with `--corner ss_cold_low_passives,ff_hot_high_passives`.
+The commands were `signoff sim -j 1 benches/crossings/crossings.toml chain --samples 0 --at pav_dbm=0 --at iload=5e-6` with `--corner ss_cold --at temp=70`, with `--corner ff_hot --at temp=0`, with `--corner ss_cold_low_passives` and with `--corner ff_hot_high_passives`.
 
-At ss_cold_low_passives the chain cannot run. Its pump-curve run with the rail held at 1.90 V stops at 0.54 ns with "timestep too small" on the node between the match inductor and its series resistance. We ran the deck that the bench wrote again by hand. It passed with the rail held at 1.85 V and at 1.95 V, and with gear integration at 1.90 V. We take it for the numerical fragility of the RF benches described in the note on their convergence, not a fault of the circuit, but the function row has no figure at this crossing until it is mended.
+Before the multiplier was drawn, the chain bench could not run at ss_cold_low_passives. Its pump-curve run with the rail held at 1.90 V stopped at 0.54 ns with "timestep too small" on the node between the match inductor and its series resistance. The note on the multiplier's design failures traces such stops to the full junction capacitance of the schematic's well diodes. The drawn multiplier carries that capacitance as fixed capacitors, and the run now passes.
 
 ## Not run
 
@@ -100,4 +97,4 @@ At ss_cold_low_passives the chain cannot run. Its pump-curve run with the rail h
 
 ## Run time
 
-`make crossings` took 40.9 s of wall time and 70 s of CPU time (65.0 s user, 5.5 s system) on two cores, with the netlists already built.
+`make crossings` took 190 s of wall time and 290 s of CPU time (280 s user, 11 s system) on two cores, with the netlists and layouts already built and one stress run sharing the machine.
