@@ -45,13 +45,14 @@ build/models/junctions.spice: $(KIT_DIODES)
 	@test $$(grep -c '^\.subckt .*_conduction ' $@) -eq 2
 
 # LAYOUT
-# Each script draws its block with the kit's generators in build/layout/ and writes CELL.mag and CELL.gds there.
-DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+# Each block's script draws it with the kit's generators in build/layout/ and writes CELL.mag and CELL.gds
+# there. Both scripts source layout/drawing.tcl.
+DRAWN := multiplier clamp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@, see $(@D)/$*.log"; exit 1; }

@@ -2,40 +2,21 @@ snap internal
 file delete -force clamp.mag
 load clamp
 
+source [file join [file dirname [info script]] drawing.tcl]
+
 # HELPERS
-# Coordinates are in um. The internal grid is 5 nm.
-proc internal {x} {return [expr {int(round($x * 200.0))}]}
-proc boxat {x1 y1 x2 y2} {box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]}
-proc paintbox {layer x1 y1 x2 y2} {boxat $x1 $y1 $x2 $y2; paint $layer}
-proc via1 {x1 y1 x2 y2} {boxat $x1 $y1 $x2 $y2; sky130::via1_draw}
-proc via2 {x1 y1 x2 y2} {boxat $x1 $y1 $x2 $y2; sky130::via2_draw}
-proc via3 {x1 y1 x2 y2} {boxat $x1 $y1 $x2 $y2; sky130::via3_draw}
-
-proc makedevice {name params} {
-    set p [dict merge [sky130::${name}_defaults] $params]
-    set p [sky130::${name}_check $p]
-    return [magic::gencell_makecell sky130::$name {*}$p]
-}
-
-# Lower left of the (rotated) fixed box at x y.
-proc placecell {cell x y orient name} {
-    boxat $x $y $x $y
-    getcell $cell $orient
-    identify $name
-}
-
 # Via from metal1 to metal2 on a source or drain strip centred at x.
-proc strip_via {x y1 y2} {via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2}
-proc m2_column {x y1 y2} {paintbox metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2}
+proc strip_via {x y1 y2} {contact via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2}
+proc m2_column {x y1 y2} {paint_box metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2}
 
 # DEVICES
 # Each guard ring carries metal1 on one side (viagt or viagb) for its tie.
-set pmos [makedevice sky130_fd_pr__pfet_01v8 {w 1 l 4 nf 1 viagt 100}]
-set ndiode [makedevice sky130_fd_pr__nfet_01v8 {w 1 l 4 nf 1 viagb 100}]
-set sink [makedevice sky130_fd_pr__nfet_01v8 {w 2 l 2 nf 1 viagb 100}]
-set shunt [makedevice sky130_fd_pr__nfet_01v8 {w 10 l 0.15 nf 30 viagb 100}]
-set bank [makedevice sky130_fd_pr__res_high_po_0p35 {l 100 nx 16 viagb 100}]
-set unit [makedevice sky130_fd_pr__cap_mim_m3_1 {w 22.6 l 22.6}]
+set pmos [generate sky130_fd_pr__pfet_01v8 {w 1 l 4 nf 1 viagt 100}]
+set ndiode [generate sky130_fd_pr__nfet_01v8 {w 1 l 4 nf 1 viagb 100}]
+set sink [generate sky130_fd_pr__nfet_01v8 {w 2 l 2 nf 1 viagb 100}]
+set shunt [generate sky130_fd_pr__nfet_01v8 {w 10 l 0.15 nf 30 viagb 100}]
+set bank [generate sky130_fd_pr__res_high_po_0p35 {l 100 nx 16 viagb 100}]
+set unit [generate sky130_fd_pr__cap_mim_m3_1 {w 22.6 l 22.6}]
 load clamp
 
 # ROWS
@@ -44,40 +25,40 @@ set row_y 7.0
 set pmos_x {}
 for {set k 0} {$k < 7} {incr k} {
     set x [expr {49.0 + 5.43 * $k}]
-    placecell $pmos $x [expr {$row_y - 1.33}] 0 pmos$k
+    place_cell $pmos pmos$k $x [expr {$row_y - 1.33}] 0
     lappend pmos_x [expr {$x + 2.715}]
 }
 set sink_x {}
 for {set k 0} {$k < 4} {incr k} {
     set x [expr {24.5 + 3.43 * $k}]
-    placecell $sink $x [expr {$row_y - 1.785}] 0 sink$k
+    place_cell $sink sink$k $x [expr {$row_y - 1.785}] 0
     lappend sink_x [expr {$x + 1.715}]
 }
 set diode_x 43.0
-placecell $ndiode [expr {$diode_x - 2.715}] [expr {$row_y - 1.285}] 0 diode
+place_cell $ndiode diode [expr {$diode_x - 2.715}] [expr {$row_y - 1.285}] 0
 
 # Shunt, 30 fingers. Strip k (k = 0 to 30) is a source for even k and a drain for odd k.
 set shunt_x 14.0
 set shunt_y 8.2
-placecell $shunt [expr {$shunt_x - 7.77}] [expr {$shunt_y - 5.785}] 0 shunt
+place_cell $shunt shunt [expr {$shunt_x - 7.77}] [expr {$shunt_y - 5.785}] 0
 
 # Resistor bank turned clockwise, so each strip's first terminal lies at the left.
 # Strip 0 and 1 are the lead resistor, strips 2 to 15 the pull-down string.
 set bank_x 2.0
 set bank_y 18.5
-placecell $bank $bank_x $bank_y 90 bank
+place_cell $bank bank $bank_x $bank_y 90
 
 # MIM units: C5 and C6 (LEAD over VRAIL), the bypass C9 (VRAIL over VSS), then C1 to C3 (STACK over VSS).
 set cap_y 46.0
 set cap_x {14.5 40.5 66.5 92.5 118.5 144.5}
 set stack_x 159.0
 foreach x $cap_x name {c5 c6 c9 c1 c2 c3} {
-    placecell $unit [expr {$x - 12.23}] [expr {$cap_y - 11.5}] 0 $name
+    place_cell $unit $name [expr {$x - 12.23}] [expr {$cap_y - 11.5}] 0
 }
 
 # POWER RAILS
-paintbox metal3 1.5 -2.0 [expr {$stack_x - 1.5}] 2.0
-paintbox metal3 4.0 13.0 88.0 17.0
+paint_box metal3 1.5 -2.0 [expr {$stack_x - 1.5}] 2.0
+paint_box metal3 4.0 13.0 88.0 17.0
 
 # SHUNT
 # Drains up to the VRAIL rail, sources down to the VSS rail, each strapped on metal2 over half the finger.
@@ -89,22 +70,22 @@ for {set k 0} {$k <= 30} {incr k} {
         strip_via $x [expr {$shunt_y - 4.6}] [expr {$shunt_y - 0.5}]
     }
 }
-paintbox metal2 [expr {$shunt_x - 6.85}] [expr {$shunt_y + 0.45}] [expr {$shunt_x + 6.85}] 16.5
-via2 [expr {$shunt_x - 6.8}] 14.7 [expr {$shunt_x + 6.8}] 16.3
-paintbox metal2 [expr {$shunt_x - 7.33}] 0.2 [expr {$shunt_x + 7.33}] [expr {$shunt_y - 0.45}]
-via2 [expr {$shunt_x - 6.8}] 0.3 [expr {$shunt_x + 6.8}] 1.8
-via1 [expr {$shunt_x - 6.0}] [expr {$shunt_y - 5.915}] [expr {$shunt_x + 6.0}] [expr {$shunt_y - 5.655}]
+paint_box metal2 [expr {$shunt_x - 6.85}] [expr {$shunt_y + 0.45}] [expr {$shunt_x + 6.85}] 16.5
+contact via2 [expr {$shunt_x - 6.8}] 14.7 [expr {$shunt_x + 6.8}] 16.3
+paint_box metal2 [expr {$shunt_x - 7.33}] 0.2 [expr {$shunt_x + 7.33}] [expr {$shunt_y - 0.45}]
+contact via2 [expr {$shunt_x - 6.8}] 0.3 [expr {$shunt_x + 6.8}] 1.8
+contact via1 [expr {$shunt_x - 6.0}] [expr {$shunt_y - 5.915}] [expr {$shunt_x + 6.0}] [expr {$shunt_y - 5.655}]
 
 # Gate pads alternate between the ends of the fingers. Both rows are joined at the left.
 set gate_top [expr {$shunt_y + 5.19}]
 set gate_bottom [expr {$shunt_y - 5.39}]
-paintbox metal1 3.2 $gate_top [expr {$shunt_x + 7.11}] [expr {$gate_top + 0.2}]
-paintbox metal1 3.2 $gate_bottom 22.86 [expr {$gate_bottom + 0.2}]
-paintbox metal1 3.2 $gate_bottom 3.8 [expr {$gate_top + 0.2}]
+paint_box metal1 3.2 $gate_top [expr {$shunt_x + 7.11}] [expr {$gate_top + 0.2}]
+paint_box metal1 3.2 $gate_bottom 22.86 [expr {$gate_bottom + 0.2}]
+paint_box metal1 3.2 $gate_bottom 3.8 [expr {$gate_top + 0.2}]
 
 # SENSE
-paintbox metal2 22.4 2.7 81.5 3.2
-via1 22.5 [expr {$gate_bottom - 0.03}] 22.76 [expr {$gate_bottom + 0.23}]
+paint_box metal2 22.4 2.7 81.5 3.2
+contact via1 22.5 [expr {$gate_bottom - 0.03}] 22.76 [expr {$gate_bottom + 0.23}]
 foreach x [lrange $pmos_x 2 5] {
     strip_via [expr {$x + 2.145}] 6.6 7.4
     m2_column [expr {$x + 2.145}] 2.7 7.45
@@ -120,39 +101,39 @@ proc vss_drop {x ring_y} {
     strip_via $x 6.6 7.4
     m2_column $x 3.65 7.45
     strip_via $x [expr {$ring_y - 0.13}] [expr {$ring_y + 0.13}]
-    via2 [expr {$x - 0.14}] 3.7 [expr {$x + 0.14}] 3.98
-    paintbox metal3 [expr {$x - 0.15}] 1.5 [expr {$x + 0.15}] 4.05
+    contact via2 [expr {$x - 0.14}] 3.7 [expr {$x + 0.14}] 3.98
+    paint_box metal3 [expr {$x - 0.15}] 1.5 [expr {$x + 0.15}] 4.05
 }
 foreach x $sink_x {
     vss_drop [expr {$x - 1.145}] [expr {$row_y - 1.785}]
 }
 vss_drop [expr {$diode_x - 2.145}] [expr {$row_y - 1.285}]
-paintbox metal1 [expr {[lindex $sink_x 0] - 1.69}] [expr {$row_y - 1.90}] [expr {[lindex $sink_x 3] + 1.69}] [expr {$row_y - 1.67}]
+paint_box metal1 [expr {[lindex $sink_x 0] - 1.69}] [expr {$row_y - 1.90}] [expr {[lindex $sink_x 3] + 1.69}] [expr {$row_y - 1.67}]
 
 # VBN
 set vbn_x [expr {[lindex $sink_x 1] + 1.715}]
-paintbox metal1 [expr {[lindex $sink_x 0] - 0.98}] [expr {$row_y + 1.16}] [expr {[lindex $sink_x 3] + 0.98}] [expr {$row_y + 1.39}]
-via1 [expr {$vbn_x - 0.13}] [expr {$row_y + 1.145}] [expr {$vbn_x + 0.13}] [expr {$row_y + 1.405}]
+paint_box metal1 [expr {[lindex $sink_x 0] - 0.98}] [expr {$row_y + 1.16}] [expr {[lindex $sink_x 3] + 0.98}] [expr {$row_y + 1.39}]
+contact via1 [expr {$vbn_x - 0.13}] [expr {$row_y + 1.145}] [expr {$vbn_x + 0.13}] [expr {$row_y + 1.405}]
 m2_column $vbn_x [expr {$row_y + 1.1}] 11.0
-paintbox metal2 [expr {$vbn_x - 0.75}] 10.6 [expr {$vbn_x + 0.75}] 12.0
+paint_box metal2 [expr {$vbn_x - 0.75}] 10.6 [expr {$vbn_x + 0.75}] 12.0
 
 # STACK
 # M1 and the diode have their drains joined to their gate bars. The mirror gates share one bar.
 set x1 [lindex $pmos_x 1]
 set x5 [lindex $pmos_x 5]
-paintbox metal1 [expr {$x1 - 1.98}] [expr {$row_y + 0.705}] [expr {$x5 + 1.98}] [expr {$row_y + 0.935}]
-paintbox metal1 [expr {$x1 + 1.90}] [expr {$row_y + 0.40}] [expr {$x1 + 2.26}] [expr {$row_y + 0.935}]
-via1 [expr {$x1 - 0.13}] [expr {$row_y + 0.69}] [expr {$x1 + 0.13}] [expr {$row_y + 0.95}]
+paint_box metal1 [expr {$x1 - 1.98}] [expr {$row_y + 0.705}] [expr {$x5 + 1.98}] [expr {$row_y + 0.935}]
+paint_box metal1 [expr {$x1 + 1.90}] [expr {$row_y + 0.40}] [expr {$x1 + 2.26}] [expr {$row_y + 0.935}]
+contact via1 [expr {$x1 - 0.13}] [expr {$row_y + 0.69}] [expr {$x1 + 0.13}] [expr {$row_y + 0.95}]
 m2_column $x1 [expr {$row_y + 0.64}] 10.5
-paintbox metal1 [expr {$diode_x + 1.90}] [expr {$row_y + 0.40}] [expr {$diode_x + 2.26}] [expr {$row_y + 0.89}]
-via1 [expr {$diode_x - 0.13}] [expr {$row_y + 0.645}] [expr {$diode_x + 0.13}] [expr {$row_y + 0.905}]
+paint_box metal1 [expr {$diode_x + 1.90}] [expr {$row_y + 0.40}] [expr {$diode_x + 2.26}] [expr {$row_y + 0.89}]
+contact via1 [expr {$diode_x - 0.13}] [expr {$row_y + 0.645}] [expr {$diode_x + 0.13}] [expr {$row_y + 0.905}]
 m2_column $diode_x [expr {$row_y + 0.6}] 10.5
-paintbox metal2 [expr {$diode_x - 0.2}] 10.0 [expr {$stack_x + 0.2}] 10.5
-via2 [expr {$stack_x - 0.16}] 10.09 [expr {$stack_x + 0.16}] 10.41
-via3 [expr {$stack_x - 0.16}] 10.09 [expr {$stack_x + 0.16}] 10.41
-paintbox metal3 [expr {$stack_x - 0.25}] 10.0 [expr {$stack_x + 0.25}] 10.5
-paintbox metal4 [expr {$stack_x - 0.5}] 9.9 [expr {$stack_x + 0.5}] 59.5
-paintbox metal4 [expr {[lindex $cap_x 3] - 1.0}] 58.5 [expr {$stack_x + 0.5}] 59.5
+paint_box metal2 [expr {$diode_x - 0.2}] 10.0 [expr {$stack_x + 0.2}] 10.5
+contact via2 [expr {$stack_x - 0.16}] 10.09 [expr {$stack_x + 0.16}] 10.41
+contact via3 [expr {$stack_x - 0.16}] 10.09 [expr {$stack_x + 0.16}] 10.41
+paint_box metal3 [expr {$stack_x - 0.25}] 10.0 [expr {$stack_x + 0.25}] 10.5
+paint_box metal4 [expr {$stack_x - 0.5}] 9.9 [expr {$stack_x + 0.5}] 59.5
+paint_box metal4 [expr {[lindex $cap_x 3] - 1.0}] 58.5 [expr {$stack_x + 0.5}] 59.5
 
 # VRAIL OF THE MIRROR ROW
 # Sources up to the ring, dummies tied whole to the ring, ring up to the rail at the right end.
@@ -162,16 +143,16 @@ foreach x [lrange $pmos_x 1 5] {
     strip_via [expr {$x - 2.145}] [expr {$row_y + 1.2}] [expr {$row_y + 1.46}]
 }
 foreach x [list [lindex $pmos_x 0] [lindex $pmos_x 6]] {
-    paintbox metal1 [expr {$x - 1.98}] [expr {$row_y + 0.705}] [expr {$x + 1.98}] [expr {$row_y + 0.935}]
-    paintbox metal1 [expr {$x - 0.3}] [expr {$row_y + 0.9}] [expr {$x + 0.3}] [expr {$row_y + 1.25}]
-    paintbox metal1 [expr {$x - 2.26}] [expr {$row_y + 0.40}] [expr {$x - 1.90}] [expr {$row_y + 0.935}]
-    paintbox metal1 [expr {$x + 1.90}] [expr {$row_y + 0.40}] [expr {$x + 2.26}] [expr {$row_y + 0.935}]
+    paint_box metal1 [expr {$x - 1.98}] [expr {$row_y + 0.705}] [expr {$x + 1.98}] [expr {$row_y + 0.935}]
+    paint_box metal1 [expr {$x - 0.3}] [expr {$row_y + 0.9}] [expr {$x + 0.3}] [expr {$row_y + 1.25}]
+    paint_box metal1 [expr {$x - 2.26}] [expr {$row_y + 0.40}] [expr {$x - 1.90}] [expr {$row_y + 0.935}]
+    paint_box metal1 [expr {$x + 1.90}] [expr {$row_y + 0.40}] [expr {$x + 2.26}] [expr {$row_y + 0.935}]
 }
-paintbox metal1 [expr {[lindex $pmos_x 0] - 2.69}] [expr {$row_y + 1.215}] [expr {[lindex $pmos_x 6] + 2.69}] [expr {$row_y + 1.445}]
+paint_box metal1 [expr {[lindex $pmos_x 0] - 2.69}] [expr {$row_y + 1.215}] [expr {[lindex $pmos_x 6] + 2.69}] [expr {$row_y + 1.445}]
 set tap_x [expr {[lindex $pmos_x 6] + 1.705}]
-via1 [expr {$tap_x - 0.14}] [expr {$row_y + 1.2}] [expr {$tap_x + 0.14}] [expr {$row_y + 1.46}]
-via2 [expr {$tap_x - 0.14}] [expr {$row_y + 1.19}] [expr {$tap_x + 0.14}] [expr {$row_y + 1.47}]
-paintbox metal3 [expr {$tap_x - 0.2}] [expr {$row_y + 1.15}] [expr {$tap_x + 0.2}] 16.5
+contact via1 [expr {$tap_x - 0.14}] [expr {$row_y + 1.2}] [expr {$tap_x + 0.14}] [expr {$row_y + 1.46}]
+contact via2 [expr {$tap_x - 0.14}] [expr {$row_y + 1.19}] [expr {$tap_x + 0.14}] [expr {$row_y + 1.47}]
+paint_box metal3 [expr {$tap_x - 0.2}] [expr {$row_y + 1.15}] [expr {$tap_x + 0.2}] 16.5
 
 # RESISTOR BANK
 # Strip k lies at y_k. Jumpers alternate between the right and left ends to make the chain.
@@ -180,67 +161,55 @@ for {set k 0} {$k < 15} {incr k} {
     set top [expr {[strip_y $k] + 0.125}]
     set bottom [expr {[strip_y [expr {$k + 1}]] - 0.125}]
     if {$k % 2} {
-        paintbox metal1 3.1 $bottom 4.1 $top
+        paint_box metal1 3.1 $bottom 4.1 $top
     } else {
-        paintbox metal1 105.2 $bottom 106.2 $top
+        paint_box metal1 105.2 $bottom 106.2 $top
     }
 }
 # SENSE from the junction of strips 1 and 2 down to the shunt's gate join.
 set junction [expr {([strip_y 1] + [strip_y 2]) / 2.0}]
-via1 3.47 [expr {$junction - 0.13}] 3.73 [expr {$junction + 0.13}]
-paintbox metal2 3.47 12.85 3.73 [expr {$junction + 0.13}]
-via1 3.47 12.9 3.73 13.16
+contact via1 3.47 [expr {$junction - 0.13}] 3.73 [expr {$junction + 0.13}]
+paint_box metal2 3.47 12.85 3.73 [expr {$junction + 0.13}]
+contact via1 3.47 12.9 3.73 13.16
 
 # LEAD from strip 0 to the lead capacitors' plates.
 set lead_y [strip_y 0]
-via1 3.47 [expr {$lead_y - 0.13}] 3.73 [expr {$lead_y + 0.13}]
-paintbox metal2 0.84 [expr {$lead_y - 0.18}] 3.73 [expr {$lead_y + 0.18}]
-via2 0.84 [expr {$lead_y - 0.16}] 1.16 [expr {$lead_y + 0.16}]
-via3 0.84 [expr {$lead_y - 0.16}] 1.16 [expr {$lead_y + 0.16}]
-paintbox metal3 0.75 [expr {$lead_y - 0.25}] 1.25 [expr {$lead_y + 0.25}]
-paintbox metal4 0.6 [expr {$lead_y - 0.3}] 1.4 59.5
-paintbox metal4 0.6 58.5 41.5 59.5
+contact via1 3.47 [expr {$lead_y - 0.13}] 3.73 [expr {$lead_y + 0.13}]
+paint_box metal2 0.84 [expr {$lead_y - 0.18}] 3.73 [expr {$lead_y + 0.18}]
+contact via2 0.84 [expr {$lead_y - 0.16}] 1.16 [expr {$lead_y + 0.16}]
+contact via3 0.84 [expr {$lead_y - 0.16}] 1.16 [expr {$lead_y + 0.16}]
+paint_box metal3 0.75 [expr {$lead_y - 0.25}] 1.25 [expr {$lead_y + 0.25}]
+paint_box metal4 0.6 [expr {$lead_y - 0.3}] 1.4 59.5
+paint_box metal4 0.6 58.5 41.5 59.5
 
 # VSS at the end of strip 15 and on the ring.
 set end_y [strip_y 15]
-paintbox metal1 1.885 [expr {$end_y - 0.125}] 2.8 [expr {$end_y + 0.125}]
-via1 1.87 18.6 2.13 18.86
-paintbox metal2 1.87 0.3 2.13 18.91
-via2 1.86 0.5 2.14 0.78
+paint_box metal1 1.885 [expr {$end_y - 0.125}] 2.8 [expr {$end_y + 0.125}]
+contact via1 1.87 18.6 2.13 18.86
+paint_box metal2 1.87 0.3 2.13 18.91
+contact via2 1.86 0.5 2.14 0.78
 
 # CAPACITORS
 # Top plates join on metal4 above the row. Bottom plates join on metal4 below it, through the
 # strip that each unit carries at its right edge, since metal3 must keep 1.34 um from another plate.
 foreach x $cap_x {
-    paintbox metal4 [expr {$x + 11.73}] 33.4 [expr {$x + 12.21}] 35.0
+    paint_box metal4 [expr {$x + 11.73}] 33.4 [expr {$x + 12.21}] 35.0
 }
 foreach x [concat [lrange $cap_x 0 1] [lrange $cap_x 3 5]] {
-    paintbox metal4 [expr {$x - 1.0}] 56.5 [expr {$x + 1.0}] 59.5
+    paint_box metal4 [expr {$x - 1.0}] 56.5 [expr {$x + 1.0}] 59.5
 }
-paintbox metal4 [expr {[lindex $cap_x 0] + 11.73}] 33.4 [expr {[lindex $cap_x 1] + 12.21}] 34.0
-paintbox metal4 [expr {[lindex $cap_x 2] + 11.73}] 33.4 [expr {[lindex $cap_x 5] + 12.21}] 34.0
+paint_box metal4 [expr {[lindex $cap_x 0] + 11.73}] 33.4 [expr {[lindex $cap_x 1] + 12.21}] 34.0
+paint_box metal4 [expr {[lindex $cap_x 2] + 11.73}] 33.4 [expr {[lindex $cap_x 5] + 12.21}] 34.0
 # The bypass's top plate joins C6's bottom plate strip beside it.
-paintbox metal4 [expr {[lindex $cap_x 1] + 11.73}] [expr {$cap_y - 5.0}] [expr {[lindex $cap_x 2] - 11.3}] [expr {$cap_y + 5.0}]
-paintbox metal4 [expr {[lindex $cap_x 0] + 11.73}] 15.0 [expr {[lindex $cap_x 0] + 12.53}] 34.0
-via3 [expr {[lindex $cap_x 0] + 11.8}] 15.2 [expr {[lindex $cap_x 0] + 12.46}] 16.3
+paint_box metal4 [expr {[lindex $cap_x 1] + 11.73}] [expr {$cap_y - 5.0}] [expr {[lindex $cap_x 2] - 11.3}] [expr {$cap_y + 5.0}]
+paint_box metal4 [expr {[lindex $cap_x 0] + 11.73}] 15.0 [expr {[lindex $cap_x 0] + 12.53}] 34.0
+contact via3 [expr {[lindex $cap_x 0] + 11.8}] 15.2 [expr {[lindex $cap_x 0] + 12.46}] 16.3
 set vss_x [expr {[lindex $cap_x 5] + 11.73}]
-paintbox metal4 $vss_x 1.0 [expr {$vss_x + 0.8}] 34.0
-via3 [expr {$vss_x + 0.07}] 1.0 [expr {$vss_x + 0.73}] 1.8
+paint_box metal4 $vss_x 1.0 [expr {$vss_x + 0.8}] 34.0
+contact via3 [expr {$vss_x + 0.07}] 1.0 [expr {$vss_x + 0.73}] 1.8
 
 # PORTS
-proc pin {name layer x1 y1 x2 y2} {
-    boxat $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-pin VRAIL metal3 5.0 13.0 7.0 17.0
-pin VBN metal2 [expr {$vbn_x - 0.75}] 10.6 [expr {$vbn_x + 0.75}] 12.0
-pin VSS metal3 40.0 -2.0 42.0 2.0
+port_label VRAIL metal3 5.0 13.0 7.0 17.0 1
+port_label VBN metal2 [expr {$vbn_x - 0.75}] 10.6 [expr {$vbn_x + 0.75}] 12.0 2
+port_label VSS metal3 40.0 -2.0 42.0 2.0 3
 
-# SAVE
-# The empty start-up cell would be written too.
-cellname delete (UNNAMED)
-select top cell
-writeall force
-gds write clamp.gds
-quit -noprompt
