@@ -54,6 +54,7 @@ layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 	@mkdir -p $(@D)
+	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@, see $(@D)/$*.log"; exit 1; }
 

@@ -213,3 +213,10 @@ port_label VRAIL metal3 5.0 13.0 7.0 17.0 1
 port_label VBN metal2 [expr {$vbn_x - 0.75}] 10.6 [expr {$vbn_x + 0.75}] 12.0 2
 port_label VSS metal3 40.0 -2.0 42.0 2.0 3
 
+# SAVE
+# The empty start-up cell would be written too.
+cellname delete (UNNAMED)
+select top cell
+writeall force
+gds write clamp.gds
+quit -noprompt
