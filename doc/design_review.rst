@@ -5,9 +5,10 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 concrete cases through the plan by hand from the kit's model parameters and simulated nothing.
 A second set of cases came later from another reading of the plan and the specification. This
 table keeps each finding, its fix, and the test or run that covers it. The last column says
-whether that test has run and gives its result. "The full run" is the run of
-`signoff run signoff/hagrect.toml` through .ci/run whose figures the README lists. Block decks
-are run by `make blocks`, at another corner by hand with the deck's corner lines changed.
+whether that test has run and gives its result. "The full run" is the run of .ci/run in a
+fresh clone whose figures the README lists. In it the multiplier and the clamp were simulated
+from their extracted layouts and the other blocks from their schematics. Block decks are run by
+`make blocks`, at another corner by hand with the deck's corner lines changed.
 
 .. list-table::
    :header-rows: 1
@@ -27,10 +28,11 @@ are run by `make blocks`, at another corner by hand with the deck's corner lines
      - Each p-well on its diode's anode. D2 in its own deep n-well on N2, D3 and D4 in one deep
        n-well on VRAIL, D1 in the substrate. The kit's pw2dn and ps2dn diodes are in the schematic.
      - efficiency and regulation rows, stress scan with well diodes, reverse-charge run
-     - Run. multiplier_wells block deck (tt, -8 dBm, rail held at 1.35 and 1.40 V,
-       schematic): the conduction charge against each well junction is below 2e-6 fC per cycle,
-       against 35.6 fC pumped per cycle. The junctions inside the transistor models are not
-       separated. Efficiency and regulation rows met in the full run.
+     - Run. multiplier_wells block deck (tt, -8 dBm, rail held at 1.35 and 1.40 V, extracted
+       multiplier with the wells leaf): the reverse charge of each well junction is below
+       2e-6 fC per cycle, and D2's and D4's p-well junctions conduct 0.115 fC per cycle forward,
+       against 35.0 fC pumped per cycle at 1.35 V. The junctions inside the transistor models are
+       not separated. Efficiency and regulation rows met in the full run.
    * - R2
      - VREF near 0.5 V from an lvt diode just above threshold drifts -5.3% at 70 C (ff) and +3.3%
        at 0 C (ss) from its 27 C trim.
@@ -47,8 +49,8 @@ are run by `make blocks`, at another corner by hand with the deck's corner lines
      - Gain at the sense node. See also S1, which shows that the sink alone gives none.
      - stress row, clamp DC bench at ff_hot and ss_cold
      - Run. clamp_ff_hot and clamp_ss_cold block decks with the reference in place
-       (schematic): 347 nA at 1.45 V at ff_hot, rail 1.797 V at 3 mA at ss_cold. The stress row
-       gave 1.905 V at ss_cold in the full run.
+       (schematic): 348 nA at 1.45 V at ff_hot, rail 1.785 V at 3 mA at ss_cold. The stress row
+       gave at most 1.786 V (ss_cold) in the full run.
    * - R4
      - A 300-cycle RF run lasts 333 ns and cannot move the regulator, so a run started at
        VOUT = 1.20 V reads about 0% whatever the reference does.
@@ -57,8 +59,8 @@ are run by `make blocks`, at another corner by hand with the deck's corner lines
        off, checks that the reference runs there, and prints no figure when the run is not steady.
      - planted fault of a reference diode four times too wide against function_typical; pytest
        cases of the steadiness test
-     - Run. The planted fault fails function_typical in the full run (VOUT 1.06 V at trim
-       code 15). The steadiness test has pytest cases.
+     - Run. The planted fault fails function_typical in the full run (VOUT 1.060 V at trim
+       code 15, 11.7% output error). The steadiness test has pytest cases.
    * - R5
      - An OTA gain range of 30 to 40 dB fails phase margin at 40 dB (ss_cold, 10 uA) and load
        error at 30 dB (70 C).
@@ -85,7 +87,7 @@ are run by `make blocks`, at another corner by hand with the deck's corner lines
      - The startup row runs at 0 and 10 uA, and VREF reaches the OTA through a soft-start
        low-pass of about 20 us.
      - startup row at both loads
-     - Run. startup row at 0 and 10 uA: worst 91.1 us (ss_cold, 10 uA) in the full run.
+     - Run. startup row at 0 and 10 uA: worst 92.5 us (ss_cold, 10 uA) in the full run.
    * - R8
      - Trim switches gated from the rail make the line error depend on the rail, by 0.4 to 0.6%
        when RF sets the rail away from the trim rail.
@@ -101,16 +103,17 @@ are run by `make blocks`, at another corner by hand with the deck's corner lines
      - Faults aim at short rows, bisections start from narrow brackets, and the CI wall time is
        recorded for each configuration.
      - CI wall time in the README
-     - Run. 601 s of CI wall time for signoff/hagrect.toml on 8 cores, recorded in the
-       README.
+     - Run. 796 s of CI wall time on 8 cores, 778 s of it for signoff/hagrect.toml, recorded
+       in the README.
    * - R10
      - The L-match loss was budgeted for a 1.65 kOhm input. Four diodes need about 1 V of RF, so
        the multiplier presents 4 to 6 kOhm and the match loses 25 to 35%.
      - moderate
      - Power budget redone for the measured input impedance, with the multiplier alone near 16%.
      - efficiency and regulation rows, which include the match
-     - Run. Match tuned at tt and -8 dBm (74.4 nH, 259 fF). Efficiency at least 24.4%
-       (ss_cold) and regulation at most -10.25 dBm (ss_cold) in the full run.
+     - Run. Match retuned on the extracted multiplier at tt and the sensitivity point
+       (111.3 nH, 115.9 fF), see T2. Efficiency at least 26.2% (ss_cold) and regulation at most
+       -12.0 dBm (ss_cold) in the full run.
    * - S1
      - With a fixed sink the stacked diodes carry a constant current, so the sense node follows
        VRAIL one for one. Gate swing plus stack spread is 0.8 V against a 0.45 V window.
@@ -128,9 +131,9 @@ are run by `make blocks`, at another corner by hand with the deck's corner lines
        Project rows clamp_phase_margin (3 mA), clamp_phase_margin_light (0.1 to 1 mA) and
        clamp_step at every corner.
      - clamp step bench (0 to 3 mA into the rail, 50 us, no RF)
-     - Run. Least margins 61.3 degrees at 3 mA (ff_hot) and 50.1 degrees at 0.1 mA
-       (ss_cold), step peak 1.926 V (ss_cold), all in the full run on the schematic. The light
-       current margin is thin and must be run again on the extracted clamp.
+     - Run. The clamp was redesigned under T1. Least margins 59.1 degrees at 3 mA (ss_cold)
+       and 60.0 degrees at 50 uA (ss_cold), step peak 1.871 V (ss_cold), all in the full run on
+       the extracted clamp.
    * - S3
      - Wake-up was shown only on a stiff 10 us ramp. On the pump's microamps the rail rises over
        about 1 ms, or falls to about 0.7 V when EN joins the two capacitors, and a start-up leg
@@ -141,5 +144,64 @@ are run by `make blocks`, at another corner by hand with the deck's corner lines
      - reference start-up bench; the wake row, with the rail fed from the pump's measured
        current curve, both capacitors empty and EN rising at 1.40 V
      - Run. reference_startup block deck: the reference starts on slow ramps from zero and
-       from a sagged rail. Project row wake at every corner: at most 0.406 ms (ss_cold, 10 uA)
+       from a sagged rail. Project row wake at every corner: at most 0.396 ms (ss_cold, 10 uA)
        in the full run.
+   * - T1
+     - The clamp's light-current row failed between its own sample points. At ss_cold the loop
+       gave 49.9 degrees at 0.12 and 0.15 mA, while the row sampled 0.1, 0.3 and 1 mA and read
+       50.1 degrees.
+     - serious
+     - The row samples eleven pump currents from 10 uA to 2 mA, with 3 mA in its own row. The
+       lead capacitor has 190 kOhm of res_high_po in series, STACK has 3 pF, and 1 pF from VRAIL
+       to VSS keeps the RF ripple off the shunt's gate. The margin was designed for 55 degrees
+       with the wire loads on SENSE and STACK doubled, and the step peak for 1.90 V.
+     - clamp_phase_margin, clamp_phase_margin_light and clamp_step on the schematic, then on the
+       extracted clamp
+     - Run. Schematic with doubled wire loads (`signoff sim signoff/hagrect.toml clamp_loop
+       clamp_step --corner CORNER`): least margin 60.1 degrees at 50 uA and step peak 1.870 V,
+       both at ss_cold. Extracted, in the full run: 59.1 degrees at 3 mA, 60.0 degrees at 50 uA
+       and 1.871 V, all at ss_cold. The attempts are in the note on clamp stability.
+   * - T2
+     - Extraction counts each well junction twice and detunes the fixed match by about 2.4 dB.
+     - serious
+     - The wells leaf uses generated copies of the kit's pw2dn and ps2dn models with no junction
+       capacitance, since the extracted multiplier holds it. The match was retuned once on the
+       extracted multiplier at tt and the sensitivity point (111.3 nH, 115.9 fF) and is held.
+     - regulation and efficiency rows on the extracted multiplier
+     - Run. Regulation at most -12.0 dBm (ss_cold) and efficiency at least 26.2% (ss_cold) in
+       the full run. The multiplier's schematic now sits far off the match, see the README.
+   * - T3
+     - The well rule breaks above two stages. Four stages with "D3 and D4 on VRAIL" put 2.30 V
+       across D4's pw2dn at ss_cold and +10 dBm.
+     - serious
+     - Deep n-wells only on hold nodes. The resizing compared 2, 3 and 4 stages and kept two, so
+       the drawn rule is D2 on N2, and D3 and D4 on VRAIL.
+     - stress row with the wells leaf in the scan, at every corner
+     - Run. Stress at most 1.786 V (ss_cold, D4 between VRAIL and N3) in the full run. The
+       candidates are in the note on multiplier sizing.
+   * - T4
+     - A deep n-well ring tied to the wrong node inside the layout passes DRC and LVS, because no
+       schematic device touches the well net.
+     - serious
+     - Each deep n-well ring is a port of the drawn multiplier (DNW2, DNW4), tied to its node in
+       spice/hagrect.spice and the pump deck. A wrong internal tie is a short between ports.
+     - planted layout fault against signoff/multiplier.toml
+     - Run. The patch that ties DNW4's ring to N3 is caught by lvs:multiplier in the full run
+       (ports N3 and DNW4 shorted).
+
+T5, the model's two omissions, is left to the work that builds the model.
+
+The same review raised three more items.
+
+- Stress margin (serious). The stress row read 1.905 V at ss_cold. Both the clamp repair and the
+  resizing had to keep it. The full run gives 1.727 V at tt, 1.786 V at ss_cold and 1.655 V at
+  ff_hot, with the multiplier and clamp extracted.
+- Trim code in the plain decks (minor). quiescent.sp and loop.sp take trim code 8, while the
+  chain chooses 9 at tt. The decks now take the code as a parameter. The README states the code
+  and gives both figures at the chosen codes.
+- Loop motion (minor). A 300-cycle RF run cannot show the regulator moving. The README says so
+  where it describes the chain's method.
+
+The crossings of the specification's ranges are recorded in the note on crossings. Before its
+repair the clamp missed its step row at ss with low resistors and capacitors (1.955 V). With the
+repaired clamp and both blocks extracted, `make crossings` meets every row there (1.912 V).

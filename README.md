@@ -29,38 +29,50 @@ A two-stage Dickson multiplier of diode-connected nfet_01v8_lvt devices charges 
 
 ## Results
 
-Every figure below comes from one full run of `signoff run signoff/hagrect.toml` through .ci/run, on the schematics of all six blocks with no layout extracted. Each cell gives the worst value at that corner over the row's conditions and mismatch samples. The chain, sensitivity, stress, startup and wake figures are printed by the project's own command benches.
+Every figure below comes from one full run of .ci/run in a fresh clone with an empty HOME, at commit 427f9c3. In that run signoff/hagrect.toml simulated the multiplier and the clamp from their extracted layouts (Magic, capacitance only) and the wells leaf, reference, OTA, pass device and divider from their schematics. The Netlist column says which of the two drawn blocks each row's bench holds. Each cell gives the worst value at that corner over the row's conditions and mismatch samples. The chain, sensitivity, stress, startup and wake figures are printed by the project's own command benches.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| function_typical, output error at 0 dBm and 5 uA | at most 5% | 0.53% | not run | not run | met |
-| function, the same at every corner | at most 5% | 0.53% | 0.31% | 0.75% | met |
-| vout_error, -8 and +10 dBm, 0 and 10 uA, 8 mismatch samples | at most 5% | 2.00% | 1.77% | 1.48% | met |
-| regulation, least available power for 1.35 V at 10 uA | at most -8 dBm | -11.25 dBm | -10.25 dBm | -11.5 dBm | met |
-| stress, largest terminal-pair voltage at +10 dBm | at most 1.95 V | 1.842 V | 1.905 V | 1.771 V | met |
-| efficiency, pump at -8 dBm into 1.40 V | at least 12% | 28.9% | 24.4% | 31.3% | met |
-| quiescent current at 1.40 V | at most 2 uA | 0.93 uA | not run | not run | met |
-| phase_margin, regulator, 0 and 10 uA, 1.35 and 1.95 V | at least 50 deg | 71.6 deg | 69.5 deg | 74.5 deg | met |
-| startup, 10 us ramp to 1.5 V, 0 and 10 uA | at most 200 us | 73.8 us | 91.1 us | 52.8 us | met |
-| model_agreement, model against transistors on sensitivity | at most 1.5 dB | no figure | no figure | no figure | open, the model is not built |
-| efficiency_stretch | at least 20% | 28.9% | not run | not run | met (stretch) |
-| sensitivity_stretch | at most -12 dBm | -11.25 dBm | not run | not run | missed (stretch) |
-| clamp_phase_margin, 3 mA pump current | at least 50 deg | 61.9 deg | 63.1 deg | 61.3 deg | met |
-| clamp_phase_margin_light, 0.1 to 1 mA | at least 50 deg | 51.7 deg | 50.1 deg | 53.4 deg | met |
-| clamp_step, peak rail for a 3 mA step | at most 1.95 V | 1.838 V | 1.926 V | 1.720 V | met |
-| wake, EN at 1.40 V on the pump's current at -8 dBm | at most 1 ms | 0.330 ms | 0.406 ms | 0.294 ms | met |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| function_typical, output error at 0 dBm and 5 uA | at most 5% | 0.53% | not run | not run | multiplier and clamp extracted | met |
+| function, the same at every corner | at most 5% | 0.53% | 0.31% | 0.74% | multiplier and clamp extracted | met |
+| vout_error, -8 and +10 dBm, 0 and 10 uA, 8 mismatch samples | at most 5% | 0.86% | 1.03% | 2.25% | multiplier and clamp extracted | met |
+| regulation, least available power for 1.35 V at 10 uA | at most -8 dBm | -12.5 dBm | -12.0 dBm | -12.5 dBm | multiplier and clamp extracted | met |
+| stress, largest terminal-pair voltage at +10 dBm | at most 1.95 V | 1.727 V | 1.786 V | 1.655 V | multiplier and clamp extracted | met |
+| efficiency, pump at -8 dBm into 1.40 V | at least 12% | 27.5% | 26.2% | 28.9% | multiplier extracted | met |
+| quiescent current at 1.40 V | at most 2 uA | 0.93 uA | not run | not run | multiplier and clamp extracted | met |
+| phase_margin, regulator, 0 and 10 uA, 1.35 and 1.95 V | at least 50 deg | 71.6 deg | 69.5 deg | 74.5 deg | neither (regulator blocks only) | met |
+| startup, 10 us ramp to 1.5 V, 0 and 10 uA | at most 200 us | 75.5 us | 92.5 us | 54.1 us | multiplier and clamp extracted | met |
+| model_agreement, model against transistors on sensitivity | at most 1.5 dB | no figure | no figure | no figure | | open, the model is not built |
+| efficiency_stretch | at least 20% | 27.5% | not run | not run | multiplier extracted | met (stretch) |
+| sensitivity_stretch | at most -12 dBm | -12.5 dBm | not run | not run | multiplier and clamp extracted | met (stretch) |
+| clamp_phase_margin, 3 mA pump current | at least 50 deg | 61.7 deg | 59.1 deg | 64.1 deg | clamp extracted | met |
+| clamp_phase_margin_light, eleven currents from 10 uA to 2 mA | at least 50 deg | 61.2 deg | 60.0 deg | 62.2 deg | clamp extracted | met |
+| clamp_step, peak rail for a 3 mA step | at most 1.95 V | 1.789 V | 1.871 V | 1.678 V | clamp extracted | met |
+| wake, EN at 1.40 V on the pump's current at -8 dBm | at most 1 ms | 0.369 ms | 0.396 ms | 0.346 ms | multiplier and clamp extracted | met |
 
-The last four rows are the project's own. The planted fault (the reference diode drawn four times too wide) fails function_typical in the same run, with VOUT trimmed only to 1.06 V. The verdict of that run is SIGNOFF OPEN, because model_agreement stands in signoff/pending.
+The last four rows are the project's own. signoff's own table labels every row "met on the schematic", because some blocks of each bench stay schematics. The planted circuit fault (the reference diode drawn four times too wide) fails function_typical in the same run. The verdict of signoff/hagrect.toml is SIGNOFF OPEN, because model_agreement stands in signoff/pending.
+
+### Drawn blocks
+
+| Block | Area (lvs figure) | Configuration | Row on the block alone | tt | ss_cold | ff_hot | Verdict |
+|---|---|---|---|---|---|---|---|
+| multiplier | 7346.9 um2 | signoff/multiplier.toml | pump efficiency at -8 dBm into 1.40 V, at least 12% | 27.5% | 26.2% | 28.9% | SIGNOFF PASS |
+| clamp | 9772.4 um2 | signoff/clamp.toml | step peak with VBN from a bench bias, at most 1.95 V | 1.787 V | 1.877 V | 1.662 V | SIGNOFF PASS |
+
+Both passed zero DRC errors in the KLayout and Magic decks and an LVS match in the same run. The planted layout fault, a deep n-well ring tied to N3 inside the multiplier's layout, is caught by LVS as a short between the ports N3 and DNW4. doc/layout/multiplier.png and doc/layout/clamp.png show the drawn blocks. They are generated by `make pictures` (doc/layout/render.py, with KLayout) from the built GDS.
+
+The external L-match is 111.3 nH (series resistance for Q = 40) and 115.9 fF. It was tuned once on the extracted multiplier at tt, at the sensitivity point (1.35 V rail, 10 uA), and is held for every corner and row. Once drawn, the multiplier's schematic holds neither the well capacitance nor the estimated wire loads, so it has about 100 fF less at RF_IN than the layout and sits far off this match. A run with `--schematic` therefore does not pump and has no meaning for the RF rows.
 
 ### Budgets
 
 | Budget | Limit | Measured |
 |---|---|---|
-| one 300-cycle RF run (chain at tt, -8 dBm, 10 uA, mismatch sample 8, by hand with signoff's start-up file) | 40 s | 12.7 s |
-| one chain run (`make sim`, one RF run) | 70 s | 30.5 s |
-| CI wall time of signoff/hagrect.toml on 8 cores | 30 min | 601 s |
+| one 300-cycle RF run on the extracted blocks (chain at tt, -8 dBm, 10 uA, mismatch sample 8, in the CI run) | 40 s | 11.9 s |
+| one chain run (`make sim`, two RF runs, on an idle machine) | 70 s | 35.3 s |
+| CI wall time of .ci/run on 8 cores | 30 min | 796 s |
+| signoff/hagrect.toml, signoff/multiplier.toml and signoff/clamp.toml in that run | 2 min each for the analog ones | 778 s, 9 s and 7 s |
 
-Each further RF run adds about 13 s to a chain run. In the full run 67 of 99 chain runs needed two RF runs and 14 needed three, so we estimate the longest at about 56 s.
+In the CI run 7 of 99 chain runs needed one RF run, 62 needed two, 28 needed three and 2 needed four.
 
 ## How the RF benches work
 
@@ -68,26 +80,29 @@ The chain bench chooses the trim code at 27 C, with no mismatch, a 1.40 V rail a
 
 300 cycles cannot show the regulator moving. The output capacitor holds VOUT for microseconds, so every RF run reads steady at VOUT because it starts from the regulator's own operating point. The accuracy therefore comes from that operating point, and the RF run adds only the ripple and the rail's current balance. Start-up, wake and the loop's phase margin are judged by their own benches.
 
-The sensitivity and stress benches start from the same kind of operating point. The quiescent and loop decks are plain decks and cannot run the trim search, so they take trim code 8, the middle of the range. A deck run with `--at code=N` takes another code.
+The sensitivity and stress benches start from the same kind of operating point. The quiescent and loop decks are plain decks and cannot run the trim search, so they take trim code 8, the middle of the range, and the table above gives their figures at that code. A deck run with `--at code=N` takes another code. At the codes that the chain chooses at 0 dBm and 5 uA (9 at tt, 7 at ss_cold, 11 at ff_hot), the quiescent current is 0.937 uA with the multiplier and clamp extracted (`signoff sim signoff/hagrect.toml quiescent --corner tt --at code=9`). The least phase margins are 71.9, 69.3 and 75.2 degrees (`signoff sim signoff/hagrect.toml loop --corner CORNER --at code=8,N`, schematic, as the loop deck holds no drawn block).
 
 ## Use
 
-    make sim     # the chain bench at tt, 0 dBm and 5 uA
-    make test    # pytest, then signoff run on each configuration in signoff/
+    make sim         # the chain bench at tt, 0 dBm and 5 uA
+    make test        # pytest, then signoff run on each configuration in signoff/
+    make crossings   # the short benches at the crossings of the specification's ranges, outside CI
 
-`make netlist` netlists the six leaves from xschem/ into build/xschem/. `make blocks` runs the block decks in benches/blocks/ at the corner each names and prints their figures.
+`make netlist` netlists the seven leaves from xschem/ into build/xschem/. `make layout` runs the Magic scripts in layout/ and writes the multiplier's and the clamp's .mag and .gds files into build/layout/. `make pictures` renders them to doc/layout/. `make blocks` runs the block decks in benches/blocks/ at the corner each names and prints their figures. doc/notes/crossings.md gives the crossings' results.
 
-The project needs `signoff` (the project's sign-off command), ngspice, xschem, GNU make, Python 3 with pytest, and the sky130A kit under $PDK_ROOT. .ci/run checks for each of them, installs pytest when it is missing, and then calls `make test`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending, which CI prints.
+The project needs `signoff` (the project's sign-off command), ngspice, xschem, Magic, GNU make, Python 3 with pytest, and the sky130A kit under $PDK_ROOT. `make pictures` also needs KLayout. .ci/run checks for each tool that CI uses, installs pytest when it is missing, builds the netlists and layouts, and then calls `make test`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending, which CI prints.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | the six leaf schematics |
+| xschem/ | the seven leaf schematics, the six blocks and the multiplier's wells leaf |
 | spice/ | the hand-written top level, hagrect.spice |
+| layout/ | the Magic scripts of the multiplier and the clamp, and the drawing procedures they share |
 | benches/ | the decks of the sign-off benches and the application network (source, L-match, external capacitors) |
 | benches/blocks/ | block decks, design aids run by `make blocks` |
-| python/hagrect/ | the command benches, the trim search, bisection, steadiness test and device-voltage scan |
+| benches/crossings/ | the configuration and script of `make crossings` |
+| python/hagrect/ | the command benches, the trim search, bisection, steadiness test, device-voltage scan and match calculation |
 | tests/ | pytest cases, test inputs in tests/cases/ and planted faults in tests/faults/ |
-| signoff/ | the project's configuration, the copy of the specification's limits and the list of open items |
-| doc/ | the design review table and design notes |
+| signoff/ | the project's configurations, the copy of the specification's limits and the list of open items |
+| doc/ | the design review table, design notes and the generated layout pictures |
