@@ -121,8 +121,8 @@ def worst_pair(found, waves):
     return worst
 
 
-def read_table(path, window_start):
-    """A wrdata table with one time column and named columns, cut to times from window_start on."""
+def read_columns(path):
+    """The columns of a wrdata table with its vector names on the first line, by lower-case name."""
     try:
         lines = open(path).read().split("\n")
     except OSError as error:
@@ -130,18 +130,28 @@ def read_table(path, window_start):
     rows = [line.split() for line in lines if line.strip()]
     if len(rows) < 2:
         raise ScanError(f"the table {path} holds no samples")
-    names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in rows[0][1:]]
-    waves = {name: [] for name in names}
+    names = [name.lower() for name in rows[0]]
+    columns = {name: [] for name in names}
+    if len(columns) != len(names):
+        raise ScanError(f"the table {path} names a column twice")
     for row in rows[1:]:
-        if len(row) != len(names) + 1:
-            raise ScanError(f"a row of {path} has {len(row)} columns, not {len(names) + 1}")
+        if len(row) != len(names):
+            raise ScanError(f"a row of {path} has {len(row)} columns, not {len(names)}")
         try:
             numbers = [float(word) for word in row]
         except ValueError:
             raise ScanError(f"a row of {path} is not numbers: {' '.join(row)[:80]}") from None
-        if numbers[0] >= window_start:
-            for name, value in zip(names, numbers[1:]):
-                waves[name].append(value)
-    if not waves or not next(iter(waves.values())):
+        for name, value in zip(names, numbers):
+            columns[name].append(value)
+    return columns
+
+
+def read_table(path, window_start):
+    """A wrdata table with one time column and named columns, cut to times from window_start on."""
+    columns = read_columns(path)
+    time, *names = columns
+    kept = [index for index, t in enumerate(columns[time]) if t >= window_start]
+    waves = {re.sub(r"^v\((.*)\)$", r"\1", name): [columns[name][index] for index in kept] for name in names}
+    if not waves or not kept:
         raise ScanError(f"the table {path} has no sample after {window_start:g} s")
     return waves

@@ -1,6 +1,6 @@
 import math
 
-from .. import match, search, spice
+from .. import match, scan, search, spice
 from . import common
 
 RAIL = 1.35
@@ -56,24 +56,10 @@ def input_match(setting):
 
 def read_waves(path):
     """The columns of a wrdata table with its vector names on the first line, by lower-case name."""
-    if not path.exists():
-        raise common.BenchError(f"ngspice wrote no {path}")
-    rows = [line.split() for line in path.read_text().split("\n") if line.strip()]
-    if len(rows) < 3:
-        raise common.BenchError(f"the table {path} holds no samples")
-    names = [name.lower() for name in rows[0]]
-    columns = {name: [] for name in names}
-    if len(columns) != len(names):
-        raise common.BenchError(f"the table {path} names a column twice")
-    for row in rows[1:]:
-        if len(row) != len(names):
-            raise common.BenchError(f"a row of {path} has {len(row)} columns, not {len(names)}")
-        try:
-            for name, word in zip(names, row):
-                columns[name].append(float(word))
-        except ValueError:
-            raise common.BenchError(f"a row of {path} is not numbers: {' '.join(row)[:80]}") from None
-    return columns
+    try:
+        return scan.read_columns(path)
+    except scan.ScanError as error:
+        raise common.BenchError(str(error)) from None
 
 
 if __name__ == "__main__":
