@@ -29,7 +29,7 @@ A two-stage Dickson multiplier of diode-connected nfet_01v8_lvt devices charges 
 
 ## Results
 
-Every figure below comes from one full run of .ci/run in a fresh clone with an empty HOME, at commit 427f9c3. In that run signoff/hagrect.toml simulated the multiplier and the clamp from their extracted layouts (Magic, capacitance only) and the wells leaf, reference, OTA, pass device and divider from their schematics. The Netlist column says which of the two drawn blocks each row's bench holds. Each cell gives the worst value at that corner over the row's conditions and mismatch samples. The chain, sensitivity, stress, startup and wake figures are printed by the project's own command benches.
+Every figure below comes from one full run of .ci/run in a fresh clone with an empty HOME, at commit 427f9c3. A second such run at commit c0fcca7, after a change to the benches' table reader, gave the same values. In that run signoff/hagrect.toml simulated the multiplier and the clamp from their extracted layouts (Magic, capacitance only) and the wells leaf, reference, OTA, pass device and divider from their schematics. The Netlist column says which of the two drawn blocks each row's bench holds. Each cell gives the worst value at that corner over the row's conditions and mismatch samples. The chain, sensitivity, stress, startup and wake figures are printed by the project's own command benches.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The external L-match is 111.3 nH (series resistance for Q = 40) and 115.9 fF. It
 |---|---|---|
 | one 300-cycle RF run on the extracted blocks (chain at tt, -8 dBm, 10 uA, mismatch sample 8, in the CI run) | 40 s | 11.9 s |
 | one chain run (`make sim`, two RF runs, on an idle machine) | 70 s | 35.3 s |
-| CI wall time of .ci/run on 8 cores | 30 min | 796 s |
+| CI wall time of .ci/run on 8 cores | 30 min | 796 s, and 691 s in the second run |
 | signoff/hagrect.toml, signoff/multiplier.toml and signoff/clamp.toml in that run | 2 min each for the analog ones | 778 s, 9 s and 7 s |
 
 In the CI run 7 of 99 chain runs needed one RF run, 62 needed two, 28 needed three and 2 needed four.
