@@ -57,9 +57,12 @@ def input_match(setting):
 def read_waves(path):
     """The columns of a wrdata table with its vector names on the first line, by lower-case name."""
     try:
-        return scan.read_columns(path)
+        columns = scan.read_columns(path)
     except scan.ScanError as error:
         raise common.BenchError(str(error)) from None
+    if len(next(iter(columns.values()))) < 2:
+        raise common.BenchError(f"the table {path} holds no samples")
+    return columns
 
 
 if __name__ == "__main__":
