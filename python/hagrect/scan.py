@@ -89,6 +89,30 @@ def devices(text, top, instance, ports):
     return out
 
 
+def capacitors(text, top):
+    """The plain capacitors of one .subckt as (name, node, node, farads), such as an extraction's wire loads."""
+    out, inside, seen = [], False, False
+    for line in _logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == top.lower()
+            seen = seen or inside
+        elif head == ".ends":
+            inside = False
+        elif inside and head[0] == "c":
+            if len(words) < 4:
+                raise ScanError(f"a capacitor with too few fields: {line!r}")
+            try:
+                farads = float(words[3])
+            except ValueError:
+                raise ScanError(f"a capacitor whose value is not a number: {line!r}") from None
+            out.append((words[0].lower(), words[1].lower(), words[2].lower(), farads))
+    if not seen:
+        raise ScanError(f"the netlist has no .subckt {top}")
+    return out
+
+
 def nodes(found):
     """Every node that a device list touches, ground left out."""
     return sorted({node for _, terminals in found for node in terminals if node not in GROUND})
