@@ -7,7 +7,7 @@ The model gives the reference's noise at VOUT as an estimate from one .noise run
 - One deck holds the whole front end at the trim rail of 1.40 V from an ideal source, with RF_IN grounded, EN and the trim pins tied to the rail or ground for the code, the 10 nF storage capacitor at VOUT and a 240 kOhm load (5 uA at 1.20 V). The temperature is the corner's.
 - We probe `v(xdut.vref)` in the front end rather than load the reference alone. VREF then sees the OTA's real input device (XM2 of the OTA, nfet_01v8_lvt W=4 L=2) at its own operating point, with no estimated load to keep in step with the schematic.
 - An operating point before the noise run gives the divider's gain VOUT/VREF at the trim code.
-- The noise run sweeps the band at 20 points a decade and asks ngspice for each device's integrated contribution (the sixth argument of `noise`, points per summary, set to 1). We read the spectrum with `wrdata` and the noise2 plot with `print all` into a file.
+- The noise run sweeps the band at 20 points a decade and asks ngspice for each device's integrated contribution (the last argument of `noise`, points per summary, set to 1). We read the spectrum with `wrdata` and the noise2 plot with `print all` into a file.
 - We integrate the spectrum ourselves, in straight log-log segments, and require it to agree with ngspice's total within 2%. We also require the devices' contributions to add up, in power, to the total within 2%.
 - The estimate at VOUT is the integrated VREF noise times the divider's DC gain. It leaves out the OTA's and the divider's own noise and the loop's response.
 - The rail source is ideal, so the figure is the reference's own noise and holds no rail noise.
