@@ -1,6 +1,6 @@
 import math
 
-from .. import model, search
+from .. import model, noise, search
 from . import characterize, common
 
 RAIL = 1.35
@@ -53,6 +53,9 @@ def sensitivity(setting):
         "model_parasitic_reactance_ohm": 1 / (2 * math.pi * common.FREQUENCY * parasitic),
         **{f"model_{name}": value for name, value in parameters.figures().items()},
     })
+
+    # NOISE ESTIMATE
+    figures.update(noise.reference_noise(setting, code))
     return figures
 
 
