@@ -90,8 +90,13 @@ build/blocks/corners.lib: benches/blocks/corners.lib
 	sed 's#@PDK_ROOT@#$(PDK_ROOT)#' $< > $@
 
 # MAIN JOB
-sim: netlist
-	signoff sim signoff/hagrect.toml chain --corner tt --samples 0 --at pav_dbm=0 --at iload=5e-6 --out build/signoff/sim
+# The chain bench at one point, for example make sim CORNER=ss_cold PAV_DBM=-8 ILOAD=10e-6.
+CORNER ?= tt
+PAV_DBM ?= 0
+ILOAD ?= 5e-6
+
+sim: netlist layout
+	signoff sim signoff/hagrect.toml chain --corner $(CORNER) --samples 0 --at pav_dbm=$(PAV_DBM) --at iload=$(ILOAD) --out build/signoff/sim
 
 # TESTS
 test: pytest signoff

@@ -3,11 +3,13 @@ from . import characterize, common
 
 RAIL = 1.35
 HELD_RAIL = 1.40
+# The consumption is swept from well below the reference's start, so that a weak input still finds its rail.
+LOWEST_RAIL = 0.1
 
 
 def model_curve(setting):
     code = common.choose_trim(setting)
-    table = common.consumption(setting, code)
+    table = common.consumption(setting, code, low=LOWEST_RAIL)
     parameters = characterize.Characterization(setting, RAIL)
     low, high = table[0][0], table[-1][0]
     try:
