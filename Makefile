@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlist layout pictures blocks sim crossings test pytest signoff clean
+.PHONY: all netlist layout pictures blocks sim crossings montecarlo test pytest signoff clean
 
 all: netlist layout
 
@@ -115,3 +115,22 @@ clean:
 # on two cores, with every run in its own folder under build/crossings/.
 crossings: netlist layout
 	sh benches/crossings/run.sh
+
+# MONTE CARLO
+# Outside CI. DC output error after trim of the whole front end, 100 fixed-seed mismatch samples
+# a corner on two cores. signoff gives every sample its own run folder under build/montecarlo/.
+# The CSVs and the plot are written even when a sample fails, and the target then fails.
+MONTECARLO_CORNERS := tt ss_cold ff_hot
+MONTECARLO_SAMPLES := 100
+MONTECARLO_RUNS := build/montecarlo/runs/spec/montecarlo
+
+montecarlo: netlist layout
+	@mkdir -p build/montecarlo; status=0; \
+	signoff sim -j 2 benches/montecarlo/montecarlo.toml montecarlo --samples $(MONTECARLO_SAMPLES) \
+	  --corner $$(echo $(MONTECARLO_CORNERS) | tr ' ' ',') --out build/montecarlo/runs > build/montecarlo/signoff.log 2>&1 || status=1; \
+	tail -n 3 build/montecarlo/signoff.log; \
+	PYTHONPATH=python $(PYTHON) -m hagrect.montecarlo $(MONTECARLO_RUNS) $(MONTECARLO_CORNERS) \
+	  --samples $(MONTECARLO_SAMPLES) --summary doc/datasheet/montecarlo.csv \
+	  --per-sample doc/datasheet/montecarlo_samples.csv || status=1; \
+	$(PYTHON) doc/datasheet/plot_montecarlo.py doc/datasheet/montecarlo_samples.csv doc/datasheet/montecarlo.png || status=1; \
+	exit $$status
