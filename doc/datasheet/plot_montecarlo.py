@@ -22,11 +22,11 @@ failed = {corner: sum(row["corner"] == corner and row["status"] != "ok" for row 
 # PER-CORNER SPREAD
 figure, axes = plt.subplots(figsize=(6, 3.6))
 for index, corner in enumerate(CORNERS):
-    # Samples are spread sideways by seed so that equal values stay visible.
+    # Samples are spread sideways in seed order so that equal values stay visible.
     count = len(errors[corner])
     offsets = [index + 0.3 * (k / max(count - 1, 1) - 0.5) for k in range(count)]
     axes.plot(offsets, errors[corner], "o", markersize=3, alpha=0.6)
-labels = [f"{corner}\n{len(errors[corner])} run, {failed[corner]} failed" for corner in CORNERS]
+labels = [f"{corner}\n{len(errors[corner])} passed, {failed[corner]} failed" for corner in CORNERS]
 axes.set_xticks(range(len(CORNERS)), labels)
 axes.axhline(LIMIT_PCT, color="red", linestyle="--", label="limit, 5%")
 axes.set_ylim(0, LIMIT_PCT * 1.15)
