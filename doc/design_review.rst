@@ -188,8 +188,22 @@ from their extracted layouts and the other blocks from their schematics. Block d
      - planted layout fault against signoff/multiplier.toml
      - Run. The patch that ties DNW4's ring to N3 is caught by lvs:multiplier in the full run
        (ports N3 and DNW4 shorted).
-
-T5, the model's two omissions, is left to the work that builds the model.
+   * - T5
+     - The model's two omissions both make it optimistic. The capacitive division C_c/(C_c + C_p)
+       costs 0.6 to 1.0 dB and V_d taken at the average instead of the peak current 0.6 to
+       0.8 dB, together 1.2 to 1.8 dB against the 1.5 dB limit.
+     - moderate
+     - The sensitivity bench reads C_p at each pumping node from a small-signal run of
+       $SIGNOFF_NETLIST and reports the extracted wire share from the netlist's capacitors. V_th
+       and beta are fitted over a factor of three about the pulse's peak current, and the drop
+       follows from the conduction angle. The bench also prints the model with each term left out.
+     - model_agreement row at every corner
+     - Run. Sensitivity bench at each corner: the model lies 0.07 dB (tt), 0.34 dB (ss_cold) and
+       0.17 dB (ff_hot) below the transistors. The drop at the average current moves the model
+       0.66, 0.61 and 0.75 dB further below, as the review found. Leaving out the division moves
+       it only 0.11 dB, because the model takes the input power from the output power and the
+       diodes' loss, and C_p costs no power. It only raises the input resistance against the held
+       match.
 
 The same review raised three more items.
 
