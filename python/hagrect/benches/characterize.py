@@ -1,10 +1,9 @@
 import math
 import re
 
-from .. import match, model, scan, spice
+from .. import model, scan, spice
 from . import common
 
-CYCLES, WINDOW = 300, 100
 QUALITY = 40
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
@@ -114,50 +113,6 @@ def wire_capacitance(setting, node):
     toward_input = sum(farads for _, a, b, farads in found if node in (a, b) and "rf_in" in (a, b))
     elsewhere = sum(farads for _, a, b, farads in found if node in (a, b) and "rf_in" not in (a, b))
     return toward_input, elsewhere
-
-
-# INPUT IMPEDANCE
-def drive_deck(setting, amplitude, rail, table):
-    """The multiplier and its wells driven at RF_IN by a sine of an amplitude, into a held rail."""
-    stop, start = CYCLES * common.PERIOD, (CYCLES - WINDOW) * common.PERIOD
-    step = common.PERIOD / common.STEPS_PER_PERIOD
-    return "\n".join([
-        common.head(setting, "hagrect multiplier driven at its input"),
-        f"vdrive drive 0 dc 0 sin(0 {amplitude:.6g} {common.FREQUENCY:.6g})",
-        "vinput drive RF_IN 0",
-        *common.rectifier("RF_IN", "VRAIL"),
-        f"vhold VRAIL 0 {rail:.6g}",
-        common.stage_voltages(rail),
-        f".tran {step:.6g} {stop:.6g} 0 {step:.6g}",
-        ".save v(RF_IN) i(vinput) i(vhold)",
-        f".meas tran pump avg i(vhold) from={start:.6g} to={stop:.6g}",
-        ".control", "set wr_singlescale", "set wr_vecnames", "run",
-        f"wrdata {table} v(RF_IN) i(vinput)", ".endc",
-        ".end", ""])
-
-
-def drive(setting, amplitude, rail, name):
-    """Input impedance at the fundamental and the pump's average current into the rail."""
-    table = f"{name}.txt"
-    found = spice.run(drive_deck(setting, amplitude, rail, table), setting.folder, name, ["pump"])
-    waves = read_waves(setting.folder / table)
-    start = (CYCLES - WINDOW) * common.PERIOD
-    try:
-        load = match.impedance(waves["time"], waves["v(rf_in)"], waves["i(vinput)"], common.FREQUENCY, start)
-    except match.MatchError as error:
-        raise common.BenchError(str(error)) from None
-    return load, found["pump"]
-
-
-def read_waves(path):
-    """The columns of a wrdata table with its vector names on the first line, by lower-case name."""
-    try:
-        columns = scan.read_columns(path)
-    except scan.ScanError as error:
-        raise common.BenchError(str(error)) from None
-    if len(next(iter(columns.values()))) < 2:
-        raise common.BenchError(f"the table {path} holds no samples")
-    return columns
 
 
 # MODEL AT THIS CORNER

@@ -36,7 +36,7 @@ def sensitivity(setting):
         channel = model.channel_resistance(point["overdrive"], point["beta"])
     except model.ModelError as error:
         raise common.BenchError(f"model: {error}") from None
-    parasitic = max(parasitic for _, parasitic in parameters.capacitances.values())
+    characterized = {f"model_{name}": value for name, value in parameters.figures().items()}
     figures.update({
         "model_pav_dbm": predicted,
         "model_error_db": abs(predicted - high),
@@ -50,8 +50,8 @@ def sensitivity(setting):
         "model_input_amplitude_v": point["amplitude"],
         "model_input_resistance_ohm": point["load"].real,
         "model_channel_ohm": channel,
-        "model_parasitic_reactance_ohm": 1 / (2 * math.pi * common.FREQUENCY * parasitic),
-        **{f"model_{name}": value for name, value in parameters.figures().items()},
+        "model_parasitic_reactance_ohm": 1e15 / (2 * math.pi * common.FREQUENCY * characterized["model_parasitic_ff"]),
+        **characterized,
     })
 
     # NOISE ESTIMATE
