@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlist layout pictures blocks sim crossings test pytest signoff clean
+.PHONY: all netlist layout pictures blocks sim crossings sweeps curves test pytest signoff clean
 
 all: netlist layout
 
@@ -115,3 +115,18 @@ clean:
 # on two cores, with every run in its own folder under build/crossings/.
 crossings: netlist layout
 	sh benches/crossings/run.sh
+
+# SWEEPS
+# Outside CI. Rail, pump efficiency and output error against available power at tt and ss_cold,
+# extracted and from the model, into doc/datasheet/sweeps.csv and sweeps.png. SOURCES=model reruns
+# the model side alone and keeps the extracted rows of the table.
+SOURCES ?= extracted,model
+
+sweeps: netlist layout
+	PYTHONPATH=python $(PYTHON) benches/sweeps/run.py --sources $(SOURCES)
+
+# TYPICAL CURVES
+# Outside CI. Start-up and wake waveforms, the clamp's current against the rail and the output
+# against load, each a CSV and a PNG in doc/datasheet/.
+curves: netlist layout
+	PYTHONPATH=python $(PYTHON) benches/curves/run.py
