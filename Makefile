@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlist layout pictures blocks sim crossings montecarlo test pytest signoff clean
+.PHONY: all netlist layout pictures blocks sim crossings montecarlo sweeps curves test pytest signoff clean
 
 all: netlist layout
 
@@ -139,3 +139,18 @@ montecarlo: netlist layout
 	  --per-sample doc/datasheet/montecarlo_samples.csv || status=1; \
 	$(PYTHON) doc/datasheet/plot_montecarlo.py doc/datasheet/montecarlo_samples.csv doc/datasheet/montecarlo.png || status=1; \
 	exit $$status
+
+# SWEEPS
+# Outside CI. Rail, pump efficiency and output error against available power at tt and ss_cold,
+# extracted and from the model, into doc/datasheet/sweeps.csv and sweeps.png. SOURCES=model reruns
+# the model side alone and keeps the extracted rows of the table.
+SOURCES ?= extracted,model
+
+sweeps: netlist layout
+	PYTHONPATH=python $(PYTHON) benches/sweeps/run.py --sources $(SOURCES)
+
+# TYPICAL CURVES
+# Outside CI. Start-up and wake waveforms, the clamp's current against the rail and the output
+# against load, each a CSV and a PNG in doc/datasheet/.
+curves: netlist layout
+	PYTHONPATH=python $(PYTHON) benches/curves/run.py
