@@ -12,7 +12,7 @@ OUT = Path("build/curves")
 DATASHEET = Path("doc/datasheet")
 PLOT = "doc/datasheet/plot_curves.py"
 WAVEFORM_POINTS = 400
-CLAMP_CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot")
 LOADS = (0.0, 2e-6, 5e-6, 10e-6)
 LOAD_POWER_DBM = 0
 FIGURES = []
@@ -59,9 +59,9 @@ def wake():
 
 # CLAMP
 def clamp():
-    simulate("clamp", "clamp_dc", "--corner", ",".join(CLAMP_CORNERS))
+    simulate("clamp", "clamp_dc", "--corner", ",".join(CORNERS))
     rows = []
-    for corner in CLAMP_CORNERS:
+    for corner in CORNERS:
         record = curves.one_file(OUT / "clamp", f"spec/clamp_dc/{corner}*/clamp_dc.txt")
         pairs = sorted(common.read_pairs(record))
         if len(pairs) < 50:
@@ -69,6 +69,20 @@ def clamp():
         rows += [(corner, f"{rail:.4g}", f"{current:.6g}") for rail, current in pairs]
         figures(record.parent / "run.log", "clamp_dc", corner, ["knee_1ua_v", "knee_1ma_v", "clamp_1v45_ua"])
     write("clamp.csv", ["corner", "rail_v", "clamp_a"], rows)
+
+
+# REFERENCE NOISE
+def noise():
+    simulate("noise", "noise", "--corner", ",".join(CORNERS))
+    rows = []
+    for corner in CORNERS:
+        record = curves.one_file(OUT / "noise", f"spec/noise/{corner}*/noise_spectrum.txt")
+        log = record.parent / "command.log"
+        gain = spice.check(log.read_text(), ["divider_gain"])["divider_gain"]
+        rows += [(corner, f"{frequency:.6g}", f"{1e9 * density:.6g}", f"{1e9 * density * gain:.6g}")
+                 for frequency, density in common.read_pairs(record)]
+        figures(log, "noise", corner, ["noise_vout_estimate_uv_rms", "noise_vref_uv_rms", "divider_gain"])
+    write("noise.csv", ["corner", "frequency_hz", "vref_nv_per_root_hz", "vout_estimate_nv_per_root_hz"], rows)
 
 
 # LOAD
@@ -93,7 +107,7 @@ def load():
         raise sweeps.SweepError("chain failed at " + "; ".join(missed))
 
 
-STEPS = {"startup.csv": startup, "wake.csv": wake, "clamp.csv": clamp, "load.csv": load}
+STEPS = {"startup.csv": startup, "wake.csv": wake, "clamp.csv": clamp, "noise.csv": noise, "load.csv": load}
 
 
 def main():

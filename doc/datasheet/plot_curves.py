@@ -20,9 +20,9 @@ def table(name):
         return list(csv.DictReader(stream))
 
 
-def figure_value(curve, name):
+def figure_value(curve, name, corner=None):
     for row in table("curves.csv"):
-        if (row["curve"], row["figure"]) == (curve, name):
+        if (row["curve"], row["figure"]) == (curve, name) and corner in (None, row["corner"]):
             return float(row["value"])
     return None
 
@@ -81,6 +81,23 @@ if (folder / "clamp.csv").exists():
     axis.set_title("Extracted clamp with the reference's VBN, DC", fontsize=10)
     axis.legend(fontsize=7)
     finish(axis, figure, "clamp.png")
+
+# REFERENCE NOISE
+if (folder / "noise.csv").exists():
+    rows = table("noise.csv")
+    figure, axis = plt.subplots(figsize=(6.5, 3.5))
+    for corner in COLORS:
+        points = [(float(row["frequency_hz"]), float(row["vout_estimate_nv_per_root_hz"]))
+                  for row in rows if row["corner"] == corner]
+        if points:
+            total = figure_value("noise", "noise_vout_estimate_uv_rms", corner)
+            label = corner if total is None else f"{corner}, {total:.0f} uV rms"
+            axis.loglog([f for f, _ in points], [d for _, d in points], color=COLORS[corner], label=label)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Noise density (nV/sqrt(Hz))")
+    axis.set_title("Reference noise at VOUT, estimate from .noise and the divider's gain", fontsize=10)
+    axis.legend(fontsize=7)
+    finish(axis, figure, "noise.png")
 
 # LOAD
 if (folder / "load.csv").exists():

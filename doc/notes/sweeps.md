@@ -1,8 +1,8 @@
 # Input-power sweeps and typical curves
 
-Two make targets outside CI record the datasheet's typical curves. `make sweeps` runs the front end against available power at tt and ss_cold, the corner where regulation is worst. `make curves` records the start-up and wake waveforms, the clamp's current against the rail and the output against load. Each writes CSV tables into doc/datasheet/ and draws them with a committed matplotlib script (plot_sweeps.py, plot_curves.py) into PNGs beside them. Both targets run on two cores and keep every run in its own folder under build/sweeps/ or build/curves/.
+Two make targets outside CI record the datasheet's typical curves. `make sweeps` runs the front end against available power at tt and ss_cold, the corner where regulation is worst. `make curves` records the start-up and wake waveforms, the clamp's current against the rail, the reference's noise and the output against load. Each writes CSV tables into doc/datasheet/ and draws them with a committed matplotlib script (plot_sweeps.py, plot_curves.py) into PNGs beside them. Both targets run on two cores and keep every run in its own folder under build/sweeps/ or build/curves/.
 
-The figures below are from the extracted multiplier and clamp (Magic, capacitance only), with the wells leaf, reference, OTA, pass device and divider as schematics. They are marked "extracted" in the tables. The model side of the sweeps has no figures yet, because the model's bench does not exist. All runs were made on the circuit, layout and benches of commit 064c495, which the files of these targets do not change.
+The figures below are from the extracted multiplier and clamp (Magic, capacitance only), with the wells leaf, reference, OTA, pass device and divider as schematics. They are marked "extracted" in the tables. The extracted runs were made on the circuit, layout and benches of commit 064c495. The model side was run afterwards with `make sweeps SOURCES=model` at commit ac12651, and `make curves` again, with the reference noise curve, on the commit that added that curve. The circuit, layout and benches did not change between these commits.
 
 ## make sweeps
 
@@ -37,13 +37,26 @@ A point is unregulated when the chain or model bench reports that the reference 
 
 ### Results
 
-The target exits with 1, because all 64 model points failed with "No module named hagrect.benches.model_curve". Of the 96 extracted points, 86 gave figures and 10 are unregulated. None failed.
+With the model side rerun, the target exits with 0. Of the 96 extracted points, 86 gave figures and 10 are unregulated. All 64 model points gave figures. None failed.
 
 The unregulated points are the chain bench at -20, -18 and -16 dBm with 10 uA, and at -20 and -18 dBm with no load, at both corners. At each of them the bench's estimate of the rail's equilibrium, where the pump's current meets the front end's DC consumption, lies at 0.60 to 0.84 V. The reference does not start there, and the bench stops with "the reference is not running at the operating point".
 
 At -14 dBm and 10 uA the chain bench finds a steady rail at both corners but the output is far out of band (0.989 V rail and 22.80% at tt, 0.939 V and 32.09% at ss_cold). These points lie below the specified range and are recorded as they were printed. With 10 uA the output is within 5% from -12 dBm up at both corners, and with no load from -16 dBm up.
 
 Once the pump delivers more than the front end takes, the clamp holds the rail near its knee (see the clamp curve below), so the rail rises by only about 30 mV from -10 to +10 dBm. The pump efficiency peaks at -10 dBm and falls to about 6% at +10 dBm with the rail held at 1.40 V.
+
+The model (python/hagrect/model.py, through the model_curve bench) follows the extracted figures closely. Its rail is the one at which the front end's DC consumption takes all that the pump delivers, and its efficiency is taken with the rail held at 1.40 V, as the pump deck holds it.
+
+| Figure | tt, extracted | tt, model | ss_cold, extracted | ss_cold, model |
+|---|---|---|---|---|
+| rail at -14 dBm, 10 uA (V) | 0.989 | 1.008 | 0.939 | 0.986 |
+| rail at -12 dBm, 10 uA (V) | 1.599 | 1.618 | 1.466 | 1.551 |
+| rail at +10 dBm, 10 uA (V) | 1.686 | 1.682 | 1.770 | 1.764 |
+| pump efficiency at -16 dBm (%) | 9.61 | 11.00 | 5.20 | 7.05 |
+| pump efficiency at -8 dBm (%) | 27.55 | 27.40 | 26.20 | 26.61 |
+| pump efficiency at +10 dBm (%) | 6.17 | 5.55 | 6.07 | 5.51 |
+
+The model cannot say whether the reference runs, so it gives a rail at every power, down to 0.53 V at -20 dBm. Its largest departures lie on the steep part of the curves below -12 dBm, where it reads optimistic by up to 1.9 points of efficiency at ss_cold.
 
 Extracted, tt:
 
@@ -89,13 +102,14 @@ Extracted, ss_cold:
 
 ## make curves
 
-benches/curves/run.py makes four `signoff sim -j 2` calls on benches/curves/curves.toml, which includes signoff/hagrect.toml and adds the clamp_dc deck (benches/curves/clamp_dc.sp) with one row of its own. python/hagrect/curves.py thins each waveform to at most 400 points, keeping each bin's highest and lowest sample so that no peak is lost.
+benches/curves/run.py makes five `signoff sim -j 2` calls on benches/curves/curves.toml, which includes signoff/hagrect.toml and adds the clamp_dc deck (benches/curves/clamp_dc.sp) with one row of its own and the noise command bench (python/hagrect/benches/noise.py). The noise curve is VREF's density from the .noise run of the reference note, times the divider's DC gain, and is an estimate. python/hagrect/curves.py thins each waveform to at most 400 points, keeping each bin's highest and lowest sample so that no peak is lost.
 
 | Curve | Call | Tables | Picture |
 |---|---|---|---|
 | start-up | `startup --corner tt --samples 0 --at iload=1e-05` | startup.csv (VOUT against time) | startup.png |
 | wake | `wake --corner tt --samples 0 --at pav_dbm=-8 --at iload=1e-05` | wake.csv | wake.png |
 | clamp current | `clamp_dc --corner tt,ss_cold,ff_hot --samples 0` | clamp.csv | clamp.png |
+| reference noise | `noise --corner tt,ss_cold,ff_hot --samples 0` | noise.csv (VREF's density and the estimate at VOUT) | noise.png |
 | output against load | `chain --corner tt --samples 0 --at pav_dbm=0 --at iload=0,2e-06,5e-06,1e-05` | load.csv | load.png |
 
 The figures that the benches print beside the curves go into curves.csv. A step that fails removes its own table, so that no older curve is drawn as this run's, and the target exits non-zero after drawing the rest. load.csv stays, with the failed loads marked.
@@ -117,6 +131,7 @@ The clamp curve is a DC sweep of the extracted clamp alone, with its VBN from th
 | clamp, rail at 1 uA (V) | 1.636 | 1.725 | 1.512 |
 | clamp, rail at 1 mA (V) | 1.692 | 1.775 | 1.580 |
 | clamp current at 1.45 V (uA) | 0.103 | 0.035 | 0.348 |
+| reference noise at VOUT, estimate, 10 Hz to 100 kHz (uV rms) | 168 | 151 | 195 |
 
 Output against load at 0 dBm, tt:
 
@@ -129,10 +144,9 @@ Output against load at 0 dBm, tt:
 
 ## Run time
 
-`make sweeps` took 22.4 minutes of wall time on two cores. The chain calls took 540 s at tt and 751 s at ss_cold, the pump calls 20 and 23 s, and the model calls, which fail at once, 4 and 5 s. `make curves` took 114 s of wall time and 187 s of CPU time.
+`make sweeps` took 22.4 minutes of wall time on two cores. The chain calls took 540 s at tt and 751 s at ss_cold and the pump calls 20 and 23 s. The model calls of the rerun took 163 s at tt and 141 s at ss_cold. `make curves` took 114 s of wall time and 187 s of CPU time before the noise curve was added.
 
 ## Not run
 
-- The model side, until the model's bench exists.
 - The sweeps at ff_hot and with mismatch.
 - The start-up and wake waveforms at no load and at the other corners.
