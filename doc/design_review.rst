@@ -198,8 +198,8 @@ from their extracted layouts and the other blocks from their schematics. Block d
        and beta are fitted over a factor of three about the pulse's peak current, and the drop
        follows from the conduction angle. The bench also prints the model with each term left out.
      - model_agreement row at every corner
-     - Run. Sensitivity bench at each corner: the model lies 0.07 dB (tt), 0.34 dB (ss_cold) and
-       0.17 dB (ff_hot) below the transistors. The drop at the average current moves the model
+     - Run. model_agreement met in the full run: the model lies 0.07 dB (tt), 0.34 dB (ss_cold)
+       and 0.17 dB (ff_hot) below the transistors. The drop at the average current moves the model
        0.66, 0.61 and 0.75 dB further below, as the review found. Leaving out the division moves
        it only 0.11 dB, because the model takes the input power from the output power and the
        diodes' loss, and C_p costs no power. It only raises the input resistance against the held

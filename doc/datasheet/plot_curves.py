@@ -39,33 +39,27 @@ def band(axis):
         axis.axhline(level, color="black", linewidth=0.8, linestyle=":")
 
 
-# START-UP
-if (folder / "startup.csv").exists():
-    rows = table("startup.csv")
+def waveform(name, time_column, time_label, title, marker, marker_label):
+    rows = table(f"{name}.csv")
     figure, axis = plt.subplots(figsize=(6.5, 3.5))
-    axis.plot([float(row["time_us"]) for row in rows], [float(row["vout_v"]) for row in rows], color=COLORS["tt"])
+    axis.plot([float(row[time_column]) for row in rows], [float(row["vout_v"]) for row in rows], color=COLORS["tt"])
     band(axis)
-    axis.axvline(10, color="gray", linewidth=0.8, linestyle="--", label="end of the rail ramp")
-    axis.set_xlabel("Time (us)")
-    axis.set_ylabel("VOUT (V)")
-    axis.set_title("Start-up after a 10 us rail ramp to 1.5 V, tt, 10 uA", fontsize=10)
-    axis.legend(fontsize=7)
-    finish(axis, figure, "startup.png")
-
-# WAKE
-if (folder / "wake.csv").exists():
-    rows = table("wake.csv")
-    figure, axis = plt.subplots(figsize=(6.5, 3.5))
-    axis.plot([float(row["time_ms"]) for row in rows], [float(row["vout_v"]) for row in rows], color=COLORS["tt"])
-    band(axis)
-    enable = figure_value("wake", "enable_ms")
-    if enable is not None:
-        axis.axvline(enable, color="gray", linewidth=0.8, linestyle="--", label="EN rises")
+    if marker is not None:
+        axis.axvline(marker, color="gray", linewidth=0.8, linestyle="--", label=marker_label)
         axis.legend(fontsize=7)
-    axis.set_xlabel("Time (ms)")
+    axis.set_xlabel(time_label)
     axis.set_ylabel("VOUT (V)")
-    axis.set_title("Wake on the pump's current at -8 dBm, tt, 10 uA", fontsize=10)
-    finish(axis, figure, "wake.png")
+    axis.set_title(title, fontsize=10)
+    finish(axis, figure, f"{name}.png")
+
+
+# START-UP AND WAKE
+if (folder / "startup.csv").exists():
+    waveform("startup", "time_us", "Time (us)", "Start-up after a 10 us rail ramp to 1.5 V, tt, 10 uA",
+             10, "end of the rail ramp")
+if (folder / "wake.csv").exists():
+    waveform("wake", "time_ms", "Time (ms)", "Wake on the pump's current at -8 dBm, tt, 10 uA",
+             figure_value("wake", "enable_ms"), "EN rises")
 
 # CLAMP
 if (folder / "clamp.csv").exists():

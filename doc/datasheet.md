@@ -1,0 +1,183 @@
+# hagrect datasheet
+
+hagrect is a 900 MHz RF-to-DC power front end for batteryless sensor tags on SKY130. It takes RF from a 50 Ohm antenna port through an external L-match, rectifies it onto an unregulated rail, and holds a regulated 1.20 V output from -8 dBm to +10 dBm of available power with loads up to 10 uA.
+
+## Features
+
+- Two-stage Dickson multiplier of diode-connected nfet_01v8_lvt devices on cap_mim_m3_1, each p-well on its diode's anode in a deep n-well
+- Sensitivity of -12.0 dBm at the worst corner for a 1.35 V rail at 10 uA
+- Pump efficiency of 26.2% or more at -8 dBm into a 1.40 V rail
+- Shunt clamp that keeps every device below 1.95 V at +10 dBm
+- Subthreshold beta-multiplier reference with a start-up leg, five-transistor OTA and pfet_01v8_lvt pass device
+- 4-bit trim of the output divider, static pins, no logic
+- Quiescent current of 0.93 uA for clamp, reference and regulator at a 1.40 V rail
+- Python model of rail voltage and pump efficiency against input power, within 0.34 dB of the transistors on sensitivity
+
+## Block diagram
+
+```
+ 50 Ohm    L-match      +------------+  VRAIL  +-------+
+ antenna -- L, C ------>| multiplier |----+--->| clamp |<------------- VBN
+ port      (external)   +------------+    |    +-------+                |
+                                          |    +-----------+  VREF (soft start)  +-----+  GATE  +------+
+                                   10 nF -+--->| reference |-------------------->| ota |------->| pass |---+--> VOUT
+                                          |    +-----------+  VBN                +-----+        +------+   |
+                                          |                                   FB ^                 10 nF -+- load
+                                          +--------------------------------------- divider <-------------+
+                                                                       TRIM[3:0] ---> (trim switches)
+```
+
+The multiplier charges VRAIL on an external 10 nF capacitor. The clamp senses the rail through a stack of diodes and shunts the pump's excess current once the rail passes its knee near 1.64 V (tt). The reference feeds the OTA with VREF near 0.66 V and the clamp and OTA with the bias VBN. The OTA drives the gate of the pass device so that the trimmed divider's tap FB equals VREF.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| RF_IN | input | RF from the external L-match |
+| VRAIL | inout | unregulated rail, external 10 nF storage capacitor |
+| VOUT | output | regulated 1.20 V, external 10 nF capacitor, 0 to 10 uA |
+| EN | input | high (VRAIL) enables the regulator, low turns the OTA and the pass device off |
+| TRIM3..TRIM0 | input | static trim code, each pin tied to VRAIL (1) or VSS (0) |
+| VSS | ground | also the RF return |
+
+## Application circuit
+
+| Part | Value | Connection |
+|---|---|---|
+| series inductor | 111.3 nH, Q of 40 at 900 MHz (15.7 Ohm series loss) | antenna port to RF_IN |
+| shunt capacitor | 115.9 fF | RF_IN to VSS |
+| rail storage capacitor | 10 nF, ESR 0.1 Ohm, ESL 0.5 nH | VRAIL to VSS |
+| output capacitor | 10 nF, ESR 0.1 Ohm, ESL 0.5 nH | VOUT to VSS |
+| trim pins | code from the trim table | VRAIL or VSS |
+
+The match was tuned once on the extracted multiplier at tt, at the sensitivity point (1.35 V rail, 10 uA), and every figure below holds it at every corner. The 115.9 fF must include the pad, bond and package capacitance at RF_IN, which we did not model. The match is narrow because the multiplier's input is mostly capacitive (about 160 fF at tt). Capacitance added at RF_IN detunes it, and the planted model fault, with 886 fF there, needs +14 dBm for the 1.35 V rail (see the note on the model's fault). The benches hold these values in benches/rf_match.spice and benches/application.spice.
+
+## Operating conditions
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| carrier frequency | 900 | 900 | MHz |
+| available power at the antenna port | -8 | +10 | dBm |
+| rail VRAIL | 1.35 | 1.95 | V |
+| output load | 0 | 10 | uA |
+| temperature | 0 | 70 | C |
+
+## Electrical characteristics
+
+Every figure in this table comes from one run of .ci/run in a fresh clone with an empty HOME at commit 0402f56 ("CI"), unless the Source column names another run. In it signoff/hagrect.toml simulated the multiplier and the clamp from their extracted layouts (Magic, capacitance only) and the wells leaf, reference, OTA, pass device and divider from their schematics. The three corners are tt (1.40 V, 27 C), ss_cold (ss, 1.35 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.95 V, 70 C, low resistors and capacitors). Typ is the tt figure. Min and Max are the least and largest over the three corners. Each corner's figure is the worst over the row's conditions and mismatch samples.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| output error, DC deviation plus peak ripple | 0 dBm, 5 uA | 0.31 | 0.53 | 0.74 | % | CI, chain, extracted |
+| output error after trim | -8 and +10 dBm, 0 and 10 uA, 8 mismatch samples | 0.86 | 0.86 | 2.25 | % | CI, chain, extracted |
+| DC output error, mean plus 3 sigma | 1.35 and 1.95 V, 0 and 10 uA, 100 mismatch samples | 2.28 | 2.58 | 3.31 | % | `make montecarlo`, extracted |
+| least available power for a 1.35 V rail | 10 uA load | -12.5 | -12.5 | -12.0 | dBm | CI, sensitivity, extracted |
+| least available power for a 1.35 V rail | 10 uA load | -12.67 | -12.57 | -12.34 | dBm | CI, sensitivity, model |
+| model against transistors on that figure | 10 uA load | 0.07 | 0.07 | 0.34 | dB | CI, sensitivity, model |
+| pump efficiency, rail held at 1.40 V | -8 dBm | 26.2 | 27.5 | 28.9 | % | CI, pump, extracted |
+| pump efficiency, rail held at 1.40 V | -10 dBm, tt and ss_cold | 26.8 | 28.7 | 28.7 | % | `make sweeps`, extracted |
+| rail | +10 dBm, 10 uA, tt and ss_cold | 1.686 | 1.686 | 1.770 | V | `make sweeps`, extracted |
+| largest voltage across a terminal pair of any device | +10 dBm, no load | 1.655 | 1.727 | 1.786 | V | CI, stress, extracted |
+| quiescent current of clamp, reference and regulator | 1.40 V rail, trim code 8 | | 0.926 | | uA | CI, quiescent, extracted |
+| quiescent current of clamp, reference and regulator | 1.40 V rail, trim code 9 | | 0.937 | | uA | `signoff sim signoff/hagrect.toml quiescent --corner tt --at code=9`, extracted |
+| regulator phase margin | 0 and 10 uA, 1.35 and 1.95 V rail, trim code 8 | 69.5 | 71.6 | 74.5 | deg | CI, loop, schematic |
+| start-up, 10 us rail ramp to 1.5 V until VOUT stays in 1.14 to 1.26 V | 0 and 10 uA | 54.1 | 75.5 | 92.5 | us | CI, startup, extracted |
+| wake, EN at 1.40 V on the pump's current until VOUT stays in band | -8 dBm, 0 and 10 uA | 0.346 | 0.369 | 0.396 | ms | CI, wake, extracted |
+| clamp loop phase margin | 3 mA pump current | 59.1 | 61.7 | 64.1 | deg | CI, clamp_loop, extracted |
+| clamp loop phase margin | 10 uA to 2 mA, eleven currents | 60.0 | 61.2 | 62.2 | deg | CI, clamp_loop, extracted |
+| peak rail for a 0 to 3 mA pump step, no RF | 10 nF rail | 1.678 | 1.789 | 1.871 | V | CI, clamp_step, extracted |
+| clamp current | 1.45 V rail, DC | 0.035 | 0.103 | 0.348 | uA | `make curves`, extracted |
+| rail at 1 mA of clamp current | DC | 1.580 | 1.692 | 1.775 | V | `make curves`, extracted |
+| reference noise at VOUT, estimate | 10 Hz to 100 kHz, trim code of the corner | 151 | 168 | 195 | uV rms | CI, sensitivity, schematic reference |
+
+- The quiescent row of the specification is held at tt alone, so it has no Min or Max. The trim code chosen at tt is 9.
+- The regulator's loop deck holds only the regulator's blocks, which are not drawn, so its figure is the schematic's.
+- The noise figure is VREF's integrated noise from a .noise run of the front end at a 1.40 V rail times the divider's DC gain (1.75 to 1.87). It leaves out the OTA's and divider's own noise and the loop's response, and it says so where the sensitivity bench prints it. The reference's poly resistors give 23 to 25% of VREF's noise power, which shows that they make noise in the simulator.
+
+## Model
+
+python/hagrect/model.py gives the rail voltage and the pump efficiency against available power. Each diode passes the rail's average current in short pulses near the peak of the swing at its pumping node. The rail is V_n = n(alpha V_i - V_d), with n = 4 diodes, alpha = C_c/(C_c + C_p) at the pumping nodes and V_d = sqrt(2 I_peak/beta) + V_th taken at the pulse's peak current. The peak follows from the average current through the conduction angle of a square-law diode. The input power is the rail's share plus each diode's loss, I(V_n + n V_d,mean), which sets the input resistance across the measured input capacitance. The L-match and its coil loss then give the available power.
+
+The sensitivity bench fits the parameters at each corner from block simulations of the netlist that signoff hands it, so on the extracted multiplier:
+- V_th and beta from a DC sweep of the first diode, fitted over a factor of three either side of the pulse's peak current (about 135 uA at the sensitivity point, against 10.8 uA average)
+- C_c and C_p at N1 and N3 from a small-signal run at the stage voltages, and the extracted wire share of C_p from the netlist's capacitors (47 fF of 73 fF at tt)
+- the input capacitance at RF_IN from a small-signal run
+- the front end's DC consumption against the rail
+
+At the sensitivity point the diodes' channel resistance at the peak is 326 to 413 Ohm, against 1/(omega C_p) of 2.36 to 2.49 kOhm. The diodes are therefore wider than the optimum R_c = 1/(omega C_p) of the loss model in "A CMOS AC/DC charge pump for a wireless sensor network" (Section 2.1.2). The sizing runs found the sensitivity flat for widths from 20 to 40 um (see the note on multiplier sizing). Narrower diodes were not tried.
+
+## Typical curves
+
+Rail, pump efficiency and output error against available power, extracted (markers) and model (lines), tt and ss_cold (`make sweeps`, doc/datasheet/sweeps.csv):
+
+![sweeps](datasheet/sweeps.png)
+
+Output against load at 0 dBm, tt, extracted (`make curves`):
+
+![load](datasheet/load.png)
+
+Start-up after a 10 us rail ramp to 1.5 V and wake on the pump's current at -8 dBm, tt, 10 uA, extracted (`make curves`):
+
+![startup](datasheet/startup.png)
+![wake](datasheet/wake.png)
+
+Clamp current against the rail at the three corners, extracted clamp with the schematic reference's VBN, DC (`make curves`):
+
+![clamp](datasheet/clamp.png)
+
+Reference noise at VOUT, estimate from .noise and the divider's gain, schematic reference (`make curves`):
+
+![noise](datasheet/noise.png)
+
+DC output error after trim for 100 mismatch samples at each corner, extracted (`make montecarlo`):
+
+![montecarlo](datasheet/montecarlo.png)
+
+## Trim table
+
+The trim search sets each code in turn at 27 C, with no mismatch, a 1.40 V rail and a 5 uA load, and chooses the code whose VOUT lies nearest 1.20 V for each process corner. The code is then held across supply, temperature and mismatch. VOUT in V at each code, from the sensitivity bench's trim search in CI (chosen codes in bold):
+
+| Code | TRIM3..0 | tt | ss | ff |
+|---|---|---|---|---|
+| 0 | 0000 | 1.0623 | 1.1023 | 1.0300 |
+| 1 | 0001 | 1.0735 | 1.1139 | 1.0409 |
+| 2 | 0010 | 1.0854 | 1.1263 | 1.0524 |
+| 3 | 0011 | 1.0980 | 1.1394 | 1.0646 |
+| 4 | 0100 | 1.1114 | 1.1532 | 1.0776 |
+| 5 | 0101 | 1.1256 | 1.1680 | 1.0914 |
+| 6 | 0110 | 1.1407 | 1.1836 | 1.1061 |
+| 7 | 0111 | 1.1569 | **1.2004** | 1.1217 |
+| 8 | 1000 | 1.1740 | 1.2181 | 1.1384 |
+| 9 | 1001 | **1.1925** | 1.2373 | 1.1563 |
+| 10 | 1010 | 1.2123 | 1.2578 | 1.1756 |
+| 11 | 1011 | 1.2337 | 1.2798 | **1.1963** |
+| 12 | 1100 | 1.2567 | 1.3034 | 1.2187 |
+| 13 | 1101 | 1.2815 | 1.3286 | 1.2429 |
+| 14 | 1110 | 1.3082 | 1.3548 | 1.2691 |
+| 15 | 1111 | 1.3367 | 1.3789 | 1.2975 |
+
+The step between codes grows from 1.1% at code 0 to 2.2% at code 15 (tt), so the trim resolution near 1.20 V is about 1.6%.
+
+## Layout
+
+The multiplier and the clamp are drawn by short Magic Tcl scripts (layout/multiplier.tcl, layout/clamp.tcl) with the kit's generators. Both pass the KLayout and Magic DRC decks with zero errors and match their schematics in LVS in CI.
+
+| Block | Area | Notes |
+|---|---|---|
+| multiplier | 7346.9 um2 | D1 in the substrate, D2 in a deep n-well on N2, D3 and D4 in one on VRAIL, each well a port (DNW2, DNW4) tied at the top level. C1 and C3 mirrored about the RF feed. |
+| clamp | 9772.4 um2 | shunt of 30 fingers of 10 um, repeated unit devices for the mirror and the sink, one res_high_po bank for the lead and the pull-down, six 1 pF MIM units |
+
+![multiplier](layout/multiplier.png)
+![clamp layout](layout/clamp.png)
+
+## Not drawn and not checked
+
+- The reference, OTA, pass device, divider and the top level are not drawn. Their figures are the schematics', with estimated wire loads.
+- Pads, ESD protection and the package are not designed. The shunt capacitor of the match must absorb their capacitance.
+- Extraction is capacitance only. Wire resistance and inductance are not extracted, and the multiplier's well junctions come from the wells leaf, since Magic's extraction leaves them out.
+- Antenna rules and density rules were not run.
+- The output error row uses 8 mismatch samples with RF. The 100-sample Monte Carlo is DC only, without ripple or the input range.
+- The sweeps and curves ran at tt and ss_cold, and the start-up and wake waveforms at tt and 10 uA only. ff_hot was not swept.
+- The crossing of the slow corner with low resistors and capacitors is covered by `make crossings` outside CI (step peak 1.912 V, stress 1.846 V), not by a row.
+- The noise figure is an estimate for the reference alone. ngspice has no periodic noise analysis, so the multiplier's and the regulator's noise under RF are not given.
+- No second band, no power-good output and no logic.
