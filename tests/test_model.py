@@ -110,7 +110,7 @@ def test_match_round_trip():
     load = model.input_impedance(0.95, 40e-6, 160e-15, 900e6)
     volts = model.load_amplitude(-12.0, load, *MATCH)
     assert model.available_dbm(model.source_amplitude(volts, load, *MATCH)) == pytest.approx(-12.0)
-    assert model.delivered_power(0.95, load) == pytest.approx(40e-6)
+    assert 0.5 * 0.95 ** 2 * (1 / load).real == pytest.approx(40e-6)
 
 
 def test_pump_round_trip():

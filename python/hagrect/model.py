@@ -132,16 +132,6 @@ def pumping_amplitude(rail, diodes, current, threshold, beta, peak=True):
     return _bisect(shortfall, low, high)
 
 
-def pump_current(amplitude, rail, diodes, threshold, beta):
-    """Average current that pulses of a pumping amplitude push into a held rail."""
-    overdrive = amplitude - rail / diodes - threshold
-    if overdrive <= 0:
-        return 0.0
-    if overdrive > 2 * amplitude:
-        raise ModelError(f"the diodes would conduct for the whole cycle at {amplitude:.4g} V")
-    return average_current(amplitude, overdrive, beta)
-
-
 def channel_resistance(overdrive, beta):
     """R_c = 1/g_m = (V_gs - V_th) / (2 I) at the pulse's peak, which is 1 / (beta (V_gs - V_th))."""
     if not _finite(overdrive, beta) or overdrive <= 0 or beta <= 0:
@@ -200,15 +190,8 @@ def available_dbm(source_volts, source=50.0):
 
 def load_amplitude(pav_dbm, load, inductance, capacitance, quality, frequency, source=50.0):
     """Amplitude at the load for an available power, the inverse of source_amplitude."""
-    volts = math.sqrt(8 * source * 1e-3 * 10 ** (pav_dbm / 10))
+    volts = math.sqrt(8 * source * watts(pav_dbm))
     return volts / source_amplitude(1.0, load, inductance, capacitance, quality, frequency, source)
-
-
-def delivered_power(amplitude, load):
-    """Power into a load of complex impedance at an amplitude across it."""
-    return 0.5 * amplitude ** 2 * (1 / complex(load)).real
-
-
 
 
 # FRONT END AT ONE CORNER
@@ -233,7 +216,7 @@ class Pump:
         # V_th and beta are fitted over a factor of three either side of the current that sets the
         # drop, so the window follows the pulse's peak.
         center = 10 * current if self.peak else current
-        for _ in range(6):
+        for _ in range(8):
             threshold, beta = fit_diode(self.curve, center / 3, center * 3)
             pumping = pumping_amplitude(rail, self.diodes, current, threshold, beta, self.peak)
             if self.peak:
@@ -244,6 +227,8 @@ class Pump:
             else:
                 overdrive = pumping - rail / self.diodes - threshold
                 break
+        else:
+            raise ModelError(f"the fit window did not settle for {current:.4g} A into {rail} V")
         drop = mean_drop(pumping, overdrive, threshold) if self.peak else threshold + overdrive
         amplitude = pumping / self.share
         power = input_power(rail, current, self.diodes, drop)
@@ -290,6 +275,7 @@ class Pump:
 
 def watts(pav_dbm):
     return 1e-3 * 10 ** (pav_dbm / 10)
+
 
 def efficiency_pct(rail, current, pav_dbm):
     """DC power into the rail against the available power."""
