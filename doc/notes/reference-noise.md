@@ -36,13 +36,6 @@ The multiplier and clamp are extracted layout, and the reference, OTA, pass devi
 | ss_cold | 7 | 1.753 | 86.3 | 151 | 23.2 | 2237 | 1038 | 373 | 35.7 |
 | ff_hot | 11 | 1.870 | 104.1 | 195 | 24.9 | 2400 | 1108 | 520 | 28.5 |
 
-The noise figures come from `signoff sim CONFIG noise --corner CORNER --out build/signoff/noise_CORNER`, where CONFIG is a configuration outside the project that includes signoff/hagrect.toml and adds one bench:
-
-```toml
-[[bench]]
-name = "noise"
-command = "PYTHONPATH=python python3 -m hagrect.benches.noise"
-cell = ["multiplier", "wells", "clamp", "reference", "ota", "pass", "divider"]
-```
+The noise figures were first made by `signoff sim CONFIG noise --corner CORNER` with a configuration outside the project that added the noise bench. The sensitivity bench now prints the same figures at every corner, and the full CI run at commit 0402f56 gave the values of the table. `make curves` runs the noise bench from benches/curves/curves.toml and draws the spectra.
 
 The loop's unity-gain frequency at the same rail, load and trim code comes from `signoff sim signoff/hagrect.toml loop --corner CORNER --at vdd=1.40 --at iload=5e-6 --at code=CODE`.
