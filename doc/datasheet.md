@@ -5,13 +5,12 @@ hagrect is a 900 MHz RF-to-DC power front end for batteryless sensor tags on SKY
 ## Features
 
 - Two-stage Dickson multiplier of diode-connected nfet_01v8_lvt devices on cap_mim_m3_1, each p-well on its diode's anode in a deep n-well
-- Sensitivity of -12.0 dBm at the worst corner for a 1.35 V rail at 10 uA
-- Pump efficiency of 26.2% or more at -8 dBm into a 1.40 V rail
-- Shunt clamp that keeps every device below 1.95 V at +10 dBm
+- Regulation with about 4 dB of input power to spare at the worst corner
+- Shunt clamp that keeps every device within the 1.8 V oxide's limit at the largest input
 - Subthreshold beta-multiplier reference with a start-up leg, five-transistor OTA and pfet_01v8_lvt pass device
 - 4-bit trim of the output divider, static pins, no logic
-- Quiescent current of 0.93 uA for clamp, reference and regulator at a 1.40 V rail
-- Python model of rail voltage and pump efficiency against input power, within 0.34 dB of the transistors on sensitivity
+- Quiescent current below 1 uA for clamp, reference and regulator
+- Python model of rail voltage and pump efficiency against input power, fitted at each corner from block simulations
 
 ## Block diagram
 
