@@ -150,7 +150,7 @@ sweeps: netlist layout
 	PYTHONPATH=python $(PYTHON) benches/sweeps/run.py --sources $(SOURCES)
 
 # TYPICAL CURVES
-# Outside CI. Start-up and wake waveforms, the clamp's current against the rail and the output
-# against load, each a CSV and a PNG in doc/datasheet/.
+# Outside CI. Start-up and wake waveforms, the clamp's current against the rail, the reference's
+# noise and the output against load, each a CSV and a PNG in doc/datasheet/.
 curves: netlist layout
 	PYTHONPATH=python $(PYTHON) benches/curves/run.py

@@ -172,14 +172,14 @@ def test_wire_capacitance_from_a_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt multiplier RF_IN VRAIL VSS N1 N2\nC1 N1 RF_IN 6e-14\nC2 N1 VSS 1.5e-14\n"
                        "C3 N2 N1 2.5e-14\nC4 N2 VSS 1e-14\n.ends\n")
-    toward_input, elsewhere = characterize.wire_capacitance(Folder(tmp_path, netlist), "N1")
+    toward_input, elsewhere = characterize.wire_capacitances(Folder(tmp_path, netlist), ["N1"])["N1"]
     assert (toward_input, elsewhere) == (pytest.approx(6e-14), pytest.approx(4e-14))
     netlist.write_text(".subckt multiplier RF_IN N1\nC1 N1 RF_IN {cwire}\n.ends\n")
     with pytest.raises(common.BenchError):
-        characterize.wire_capacitance(Folder(tmp_path, netlist), "N1")
+        characterize.wire_capacitances(Folder(tmp_path, netlist), ["N1"])["N1"]
     netlist.write_text(".subckt clamp VRAIL VSS\n.ends\n")
     with pytest.raises(common.BenchError):
-        characterize.wire_capacitance(Folder(tmp_path, netlist), "N1")
+        characterize.wire_capacitances(Folder(tmp_path, netlist), ["N1"])["N1"]
 
 
 def test_application_match_from_its_deck(tmp_path):

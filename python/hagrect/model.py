@@ -239,7 +239,10 @@ class Pump:
 
     def least_power(self, rail, current):
         """Least available power in dBm that holds a rail while the front end draws a current."""
-        point = self.operating_point(rail, current)
+        return self.available_at(self.operating_point(rail, current))
+
+    def available_at(self, point):
+        """Available power in dBm that drives the input of an operating point through the match."""
         return available_dbm(source_amplitude(point["amplitude"], point["load"], *self.match))
 
     def held_current(self, pav_dbm, rail, low=1e-8):

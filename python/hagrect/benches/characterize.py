@@ -56,7 +56,7 @@ def pumping_capacitances(setting, rail):
     is the coupling and the rest of the node's current goes into its parasitic capacitance.
     """
     pumping = [node for node in common.inner_nodes() if node not in common.hold_nodes()]
-    levels = {node: rail * k / common.DIODES for k, node in enumerate(common.inner_nodes(), 1)}
+    levels = common.stage_levels(rail)
     omega = 2 * math.pi * common.FREQUENCY
     lines = [common.head(setting, "hagrect pumping node capacitances"),
              *common.rectifier("rf", "VRAIL"),
@@ -85,13 +85,13 @@ def pumping_capacitances(setting, rail):
 
 def input_capacitance(setting, rail):
     """Small-signal capacitance at RF_IN with the hold nodes and the rail held, the pumping nodes free."""
-    hold = common.hold_nodes()
+    levels = common.stage_levels(rail)
     omega = 2 * math.pi * common.FREQUENCY
     lines = [common.head(setting, "hagrect multiplier input capacitance"),
              *common.rectifier("RF_IN", "VRAIL"),
              "vrf RF_IN 0 dc 0 ac 1",
              f"vrail VRAIL 0 {rail:.6g}",
-             *(f"v{node.lower()} {node} 0 {rail * int(node[1:]) / common.DIODES:.6g}" for node in hold),
+             *(f"v{node.lower()} {node} 0 {levels[node]:.6g}" for node in common.hold_nodes()),
              ".control",
              f"ac lin 1 {common.FREQUENCY:.6g} {common.FREQUENCY:.6g}",
              f"let input = -imag(i(vrf))/{omega:.9g}", "print input",
@@ -102,17 +102,19 @@ def input_capacitance(setting, rail):
     return found["input"]
 
 
-def wire_capacitance(setting, node):
-    """Capacitance of the multiplier's own capacitors on a node, as extraction wrote them, toward
+def wire_capacitances(setting, nodes):
+    """Capacitance of the multiplier's own capacitors on each node, as extraction wrote them, toward
     RF_IN and toward everything else."""
     try:
         found = scan.capacitors(setting.netlist.read_text(), "multiplier")
     except (OSError, scan.ScanError) as error:
         raise common.BenchError(f"no wire capacitance in {setting.netlist}: {error}") from None
-    node = node.lower()
-    toward_input = sum(farads for _, a, b, farads in found if node in (a, b) and "rf_in" in (a, b))
-    elsewhere = sum(farads for _, a, b, farads in found if node in (a, b) and "rf_in" not in (a, b))
-    return toward_input, elsewhere
+    out = {}
+    for node in nodes:
+        touching = [(a, b, farads) for _, a, b, farads in found if node.lower() in (a, b)]
+        out[node] = (sum(farads for a, b, farads in touching if "rf_in" in (a, b)),
+                     sum(farads for a, b, farads in touching if "rf_in" not in (a, b)))
+    return out
 
 
 # MODEL AT THIS CORNER
@@ -123,7 +125,7 @@ class Characterization:
         self.curve = diode_curve(setting)
         self.capacitances = pumping_capacitances(setting, rail)
         self.input = input_capacitance(setting, rail)
-        self.wires = {node: wire_capacitance(setting, node) for node in self.capacitances}
+        self.wires = wire_capacitances(setting, self.capacitances)
         self.match = application_match()
         try:
             self.share = sum(model.division(*pair) for pair in self.capacitances.values()) / len(self.capacitances)

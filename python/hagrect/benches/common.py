@@ -111,9 +111,14 @@ def rectifier(rf, rail):
             f"xwells {inner} {hold} {rail} 0 wells"]
 
 
+def stage_levels(rail):
+    """Each inner node's share of the rail, by node."""
+    return {node: rail * k / DIODES for k, node in enumerate(inner_nodes(), 1)}
+
+
 def stage_voltages(rail):
     """An .ic line that starts each inner node at its share of the rail."""
-    return ".ic " + " ".join(f"v({node})={rail * k / DIODES:.6g}" for k, node in enumerate(inner_nodes(), 1))
+    return ".ic " + " ".join(f"v({node})={level:.6g}" for node, level in stage_levels(rail).items())
 
 
 # TRIM SEARCH

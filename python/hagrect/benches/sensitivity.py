@@ -11,15 +11,15 @@ LOW, HIGH, STEP = -20.0, -4.0, 0.25
 def sensitivity(setting):
     setting.iload = LOAD
     code = common.choose_trim(setting)
+    runs = []
 
     # TRANSISTORS
     def holds(pav_dbm):
         setting.pav_dbm = pav_dbm
-        found = common.rf_run(setting, code, RAIL, f"sensitivity{holds.runs}")
-        holds.runs += 1
+        found = common.rf_run(setting, code, RAIL, f"sensitivity{len(runs)}")
+        runs.append((pav_dbm, found["rail_net"]))
         return found["rail_net"] >= 0
 
-    holds.runs = 0
     low, high = search.least_passing(holds, LOW, HIGH, STEP)
     figures = {"pav_dbm": high, "trim_code": code}
 
@@ -30,7 +30,7 @@ def sensitivity(setting):
     try:
         pump = parameters.pump()
         point = pump.operating_point(RAIL, current)
-        predicted = pump.least_power(RAIL, current)
+        predicted = pump.available_at(point)
         without_division = parameters.pump(division=False).least_power(RAIL, current)
         average_drop = parameters.pump(peak=False).least_power(RAIL, current)
         channel = model.channel_resistance(point["overdrive"], point["beta"])
