@@ -31,7 +31,7 @@ A two-stage Dickson multiplier of diode-connected nfet_01v8_lvt devices charges 
 
 The datasheet (doc/datasheet.md) gives the electrical characteristics, typical curves, trim table and layout for an integrator.
 
-Every figure below comes from one full run of .ci/run in a fresh clone with an empty HOME, at commit 0402f56. In that run signoff/hagrect.toml simulated the multiplier and the clamp from their extracted layouts (Magic, capacitance only) and the wells leaf, reference, OTA, pass device and divider from their schematics. The Netlist column says which of the two drawn blocks each row's bench holds. Each cell gives the worst value at that corner over the row's conditions and mismatch samples. The chain, sensitivity, stress, startup and wake figures are printed by the project's own command benches. A second full run at commit 92963d7, after a clean-up of the model's code, gave the same values.csv in 742 s. The figures that did not change agree with the two earlier full runs at commits 427f9c3 and c0fcca7.
+Every figure below comes from one full run of .ci/run in a fresh clone with an empty HOME, at commit 0402f56. In that run signoff/hagrect.toml simulated the multiplier and the clamp from their extracted layouts (Magic, capacitance only) and the wells leaf, reference, OTA, pass device and divider from their schematics. The Netlist column says which of the two drawn blocks each row's bench holds. Each cell gives the worst value at that corner over the row's conditions and mismatch samples. The chain, sensitivity, stress, startup and wake figures are printed by the project's own command benches. Two more full runs after clean-ups of the model's code, at commits 92963d7 and 559768c, gave the same values.csv in 742 s and 788 s. The figures that did not change agree with the two earlier full runs at commits 427f9c3 and c0fcca7.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
