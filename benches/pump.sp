@@ -9,8 +9,8 @@ xmatch RF_IN 0 rf_match pav_dbm={pav_dbm}
 
 * MULTIPLIER INTO A HELD RAIL
 * Each deep n-well port is tied to its hold node, as in the front end's top level.
-xdut RF_IN VRAIL 0 N1 N2 N3 N2 VRAIL multiplier
-xwells N1 N2 N3 N2 VRAIL 0 wells
+xdut RF_IN VRAIL 0 N1 N2 N3 0 0 N2 VRAIL multiplier
+xwells N1 N2 N3 0 0 N2 VRAIL 0 wells
 vhold hold 0 {vhold}
 rhold hold VRAIL 0.1
 

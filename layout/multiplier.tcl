@@ -24,9 +24,12 @@ set well_bottom [expr {$diode_y - $diode_half_height - $well_margin}]
 set well_top [expr {$diode_y + $diode_half_height + $well_margin}]
 set divider_width 1.43
 
-# D1 in the substrate, D2 alone in the well on N2, D3 and D4 in the well on VRAIL
-set diode_x(1) 3.0
-set well_left(2) 8.5
+# D1 alone in the well on VSS, D2 alone in the well on N2, D3 and D4 in the well on VRAIL.
+# Deep n-wells keep 6.3 um apart.
+set well_left(1) 0.5
+set diode_x(1) [expr {$well_left(1) + $well_margin + $diode_half_width}]
+set well_right(1) [expr {$diode_x(1) + $diode_half_width + $well_margin}]
+set well_left(2) [expr {$well_right(1) + 6.5}]
 set diode_x(2) [expr {$well_left(2) + $well_margin + $diode_half_width}]
 set well_right(2) [expr {$diode_x(2) + $diode_half_width + $well_margin}]
 set well_left(4) [expr {$well_right(2) + 6.5}]
@@ -60,7 +63,7 @@ foreach name $order {
 set right_edge [expr {$capacitor_x(C5) + $plate_half}]
 
 # DEEP N-WELLS
-foreach well {2 4} {
+foreach well {1 2 4} {
     place_box $well_left($well) $well_bottom $well_right($well) $well_top
     sky130::deep_nwell_draw
 }
@@ -71,11 +74,13 @@ paint_box nwell $divider_left [expr {$well_bottom - 0.4}] $divider_right [expr {
 # DIODES
 # Every diode is placed in the same orientation. Stripes 1, 3 and 5 are the source (cathode),
 # stripes 2 and 4 the drain, joined to both rows of gate contacts and to the guard ring (anode).
+# D1's ring taps PW1, a port of its own, so its drains stop short of the ring.
 foreach k {1 2 3 4} {
     set x $diode_x($k)
     place_cell $diode D$k [expr {$x - $diode_half_width}] [expr {$diode_y - $diode_half_height}] 0
+    set drain_bottom [expr {$k == 1 ? $diode_y - 2.89 : $diode_y - 3.17}]
     foreach drain {-0.48 0.48} {
-        paint_box metal1 [expr {$x + $drain - 0.115}] [expr {$diode_y - 3.17}] [expr {$x + $drain + 0.115}] [expr {$diode_y + 2.89}]
+        paint_box metal1 [expr {$x + $drain - 0.115}] $drain_bottom [expr {$x + $drain + 0.115}] [expr {$diode_y + 2.89}]
     }
     paint_box metal1 [expr {$x - 0.595}] [expr {$diode_y + 2.66}] [expr {$x + 0.865}] [expr {$diode_y + 3.1}]
     foreach source {-0.96 0 0.96} {
@@ -137,7 +142,7 @@ paint_box metal3 $feed_left [expr {$capacitor_y - $plate_half_height}] $feed_rig
 
 # DEEP N-WELL TAPS
 # Each ring is a port of its own and is tied to its node outside the layout.
-foreach well {2 4} {
+foreach well {1 2 4} {
     set middle [expr {($well_left($well) + $well_right($well)) / 2}]
     contact mcon [expr {$middle - 0.5}] [expr {$well_bottom - 0.115}] [expr {$middle + 0.5}] [expr {$well_bottom + 0.055}]
 }
@@ -150,7 +155,9 @@ foreach node {VRAIL VSS N1 N2 N3} {
     port_label $node metal3 $label_x [expr {$track_low($node) + 0.3}] [expr {$label_x + 0.4}] [expr {$track_low($node) + 0.7}] $index
     incr index
 }
-foreach well {2 4} {
+port_label PW1 metal1 [expr {$diode_x(1) - 0.2}] [expr {$diode_y - 3.38}] [expr {$diode_x(1) + 0.2}] [expr {$diode_y - 3.19}] $index
+incr index
+foreach well {1 2 4} {
     set middle [expr {($well_left($well) + $well_right($well)) / 2}]
     port_label DNW$well metal1 [expr {$middle - 0.2}] [expr {$well_bottom - 0.1}] [expr {$middle + 0.2}] [expr {$well_bottom + 0.04}] $index
     incr index
@@ -162,9 +169,11 @@ proc report {name width height} {
     puts [format "well %s area_um2 %.1f perimeter_um %.1f" $name [expr {$width * $height}] [expr {2 * ($width + $height)}]]
 }
 set pwell_height [expr {$well_top - $well_bottom - 2.06}]
+report D1_pwell [expr {$well_right(1) - $well_left(1) - 2.06}] $pwell_height
 report D2_pwell [expr {$well_right(2) - $well_left(2) - 2.06}] $pwell_height
 report D3_pwell [expr {$divider_left - $well_left(4) - 1.03}] $pwell_height
 report D4_pwell [expr {$well_right(4) - $divider_right - 1.03}] $pwell_height
+report DNW1 [expr {$well_right(1) - $well_left(1)}] [expr {$well_top - $well_bottom}]
 report DNW2 [expr {$well_right(2) - $well_left(2)}] [expr {$well_top - $well_bottom}]
 report DNW4 [expr {$well_right(4) - $well_left(4)}] [expr {$well_top - $well_bottom}]
 

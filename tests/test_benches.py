@@ -86,6 +86,6 @@ def test_read_pairs_refuses_garbage(tmp_path, text):
 
 
 def test_rectifier_ties_each_well_to_its_hold_node():
-    assert common.rectifier("RF_IN", "VRAIL") == ["xpump RF_IN VRAIL 0 N1 N2 N3 N2 VRAIL multiplier",
-                                                  "xwells N1 N2 N3 N2 VRAIL 0 wells"]
+    assert common.rectifier("RF_IN", "VRAIL") == ["xpump RF_IN VRAIL 0 N1 N2 N3 0 0 N2 VRAIL multiplier",
+                                                  "xwells N1 N2 N3 0 0 N2 VRAIL 0 wells"]
     assert common.stage_voltages(1.4) == ".ic v(N1)=0.35 v(N2)=0.7 v(N3)=1.05"

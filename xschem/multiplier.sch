@@ -6,9 +6,10 @@ V {}
 S {}
 E {}
 T {PORTS} -400 -240 0 0 0.4 0.4 {}
-T {Each deep n-well is a port of its own, tied to its hold node
-outside the block (DNW2 to N2, DNW4 to VRAIL). The well
-junctions are in the wells leaf.} -400 200 0 0 0.25 0.25 {}
+T {Each deep n-well is a port of its own, tied outside the block
+(DNW1 to VSS, DNW2 to N2, DNW4 to VRAIL). D1's p-well PW1 is a
+port too, tied to VSS at the top, so a netlist scan can tell
+it from the substrate. The well junctions are in the wells leaf.} -400 280 0 0 0.25 0.25 {}
 T {DIODES} -40 -240 0 0 0.4 0.4 {}
 T {All four diodes are identical, so each stage drops the same V_d.
 Two stages suit a V_d near 0.5 V: three or four stages need more
@@ -16,7 +17,9 @@ input power at the sensitivity point, and the width is flat
 between 20 and 40 um (see the multiplier sizing note).
 Each p-well sits on its own diode's anode, so the well junctions
 conduct only in the diode's forward direction.} -40 -200 0 0 0.25 0.25 {}
-T {substrate, body on VSS} -60 60 0 0 0.2 0.2 {}
+T {deep n-well DNW1 on VSS, p-well PW1 on VSS;
+N1 swings below VSS, and the well collects
+what its n+ injects} -60 60 0 0 0.2 0.2 {}
 T {deep n-well DNW2} 240 60 0 0 0.2 0.2 {}
 T {shared deep n-well DNW4} 540 60 0 0 0.2 0.2 {}
 T {CAPACITORS} -40 180 0 0 0.4 0.4 {}
@@ -33,8 +36,10 @@ C {devices/iopin.sym} -360 -100 0 0 {name=p3 lab=VSS}
 C {devices/iopin.sym} -360 -60 0 0 {name=p48 lab=N1}
 C {devices/iopin.sym} -360 -20 0 0 {name=p49 lab=N2}
 C {devices/iopin.sym} -360 20 0 0 {name=p50 lab=N3}
-C {devices/iopin.sym} -360 60 0 0 {name=p51 lab=DNW2}
-C {devices/iopin.sym} -360 100 0 0 {name=p52 lab=DNW4}
+C {devices/iopin.sym} -360 60 0 0 {name=p53 lab=PW1}
+C {devices/iopin.sym} -360 100 0 0 {name=p54 lab=DNW1}
+C {devices/iopin.sym} -360 140 0 0 {name=p51 lab=DNW2}
+C {devices/iopin.sym} -360 180 0 0 {name=p52 lab=DNW4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
 W=20
 L=0.15
@@ -52,7 +57,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 20 -30 0 1 {name=p4 lab=VSS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p5 lab=VSS}
 C {devices/lab_pin.sym} 20 30 0 1 {name=p6 lab=N1}
-C {devices/lab_pin.sym} 20 0 0 1 {name=p7 lab=VSS}
+C {devices/lab_pin.sym} 20 0 0 1 {name=p7 lab=PW1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M2
 W=20
 L=0.15

@@ -15,8 +15,8 @@
 
 * SOURCE, MATCH AND HELD RAIL
 xmatch RF_IN 0 rf_match pav_dbm={pav_dbm}
-xdut RF_IN VRAIL 0 N1 N2 N3 N2 VRAIL multiplier
-xwells N1 N2 N3 N2 VRAIL 0 wells
+xdut RF_IN VRAIL 0 N1 N2 N3 0 0 N2 VRAIL multiplier
+xwells N1 N2 N3 0 0 N2 VRAIL 0 wells
 vhold hold 0 {vhold}
 rhold hold VRAIL 0.1
 .ic v(N1)={vhold/4} v(N2)={vhold/2} v(N3)={3*vhold/4}

@@ -34,7 +34,7 @@ def diode_curve(setting, top=1.5, step=0.005):
     """
     table = setting.folder / "diode.txt"
     lines = [common.head(setting, "hagrect multiplier diode curve"),
-             "xpump 0 cathode 0 cathode cathode cathode cathode cathode multiplier",
+             "xpump 0 cathode 0 cathode cathode cathode 0 0 cathode cathode multiplier",
              "vcathode cathode 0 0",
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"dc vcathode 0 {-top} {-step}",

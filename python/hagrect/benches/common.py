@@ -104,11 +104,12 @@ def hold_nodes():
 def rectifier(rf, rail):
     """Instance lines of the multiplier and its wells leaf, wired as in the front end's top level.
 
-    Each deep n-well port is tied to its hold node, and the last one to the rail.
+    D1's p-well and deep n-well are tied to VSS, each other deep n-well port to its hold node, and
+    the last one to the rail.
     """
     inner, hold = " ".join(inner_nodes()), " ".join(hold_nodes())
-    return [f"xpump {rf} {rail} 0 {inner} {hold} {rail} multiplier",
-            f"xwells {inner} {hold} {rail} 0 wells"]
+    return [f"xpump {rf} {rail} 0 {inner} 0 0 {hold} {rail} multiplier",
+            f"xwells {inner} 0 0 {hold} {rail} 0 wells"]
 
 
 def stage_levels(rail):
