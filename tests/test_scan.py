@@ -62,3 +62,61 @@ def test_garbled_inputs_fail(tmp_path):
         scan.devices((CASES / "scan_netlist.spice").read_text(), "top", "xdut", ["A", "B"])
     with pytest.raises(scan.ScanError):
         scan.devices(".subckt top A\n", "top", "xdut", ["a"])
+
+
+# SUBSTRATE DIFFUSIONS
+WELLS = """
+.subckt pump IN OUT VSS PW1
+XM1 VSS VSS IN PW1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5
+XM2 IN IN OUT VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5
+XM3 OUT IN VSS VSS sky130_fd_pr__pfet_01v8 L=1 W=1
+XD1 VSS OUT sky130_fd_pr__model__parasitic__diode_ps2dn_conduction area=10 perim=10
+XD2 IN OUT sky130_fd_pr__model__parasitic__diode_pw2dn_conduction area=10 perim=10
+.ends
+.subckt top A B VSS
+x1 A B VSS VSS pump
+.ends
+"""
+
+
+def diffusions():
+    return scan.substrate_diffusions(WELLS, "top", "xdut", ["A", "B", "0"])
+
+
+def test_isolated_well_is_not_substrate():
+    # XM1's body is the port PW1, tied to VSS only at the top, so its source on A is left out.
+    found = diffusions()
+    assert ("xdut.x1.xm1", "a") not in found
+    assert ("xdut.x1.xm2", "a") in found and ("xdut.x1.xm2", "b") in found
+    assert ("xdut.x1.xm3", "0") not in found
+    assert ("xdut.x1.xd1", "b") in found
+    assert not [path for path, _ in found if path.endswith("xd2")]
+
+
+def test_forward_bias_known_answer():
+    volts, device, node = scan.forward_bias(diffusions(), {"a": [0.2, -0.45, 0.1], "b": [1.0, 0.9, -0.1]})
+    assert volts == pytest.approx(0.45)
+    assert node == "a"
+
+
+def test_forward_bias_both_orders():
+    devices = [("p", "n1"), ("q", "n2")]
+    assert scan.forward_bias(devices, {"n1": [-0.3, 0.0], "n2": [-0.1, 0.5]})[1] == "p"
+    assert scan.forward_bias(devices, {"n1": [-0.1, 0.0], "n2": [-0.3, 0.5]})[1] == "q"
+    assert scan.forward_bias(devices[::-1], {"n1": [-0.3, 0.0], "n2": [-0.1, 0.5]})[1] == "p"
+
+
+def test_reverse_bias_reads_negative():
+    volts, *_ = scan.forward_bias([("p", "n1")], {"n1": [0.4, 0.6]})
+    assert volts == pytest.approx(-0.4)
+
+
+def test_forward_bias_bad_inputs_fail():
+    with pytest.raises(scan.ScanError):
+        scan.forward_bias(diffusions(), {"a": [0.0]})
+    with pytest.raises(scan.ScanError):
+        scan.forward_bias([("p", "n1")], {"n1": [float("nan")]})
+    with pytest.raises(scan.ScanError):
+        scan.forward_bias([], {"n1": [0.0]})
+    with pytest.raises(scan.ScanError):
+        scan.substrate_diffusions(".subckt top A\nXM1 A A A sky130_fd_pr__nfet_01v8 L=1 W=1\n.ends\n", "top", "xdut", ["a"])

@@ -55,11 +55,8 @@ def subcircuits(text):
     return found
 
 
-def devices(text, top, instance, ports):
-    """The kit devices under one instance of top, each as (path, [node paths]).
-
-    ports are the nodes that the instance's ports meet in the bench, in the subcircuit's port order.
-    """
+def _kit_devices(text, top, instance, ports):
+    """The kit devices under one instance of top, each as (path, node paths, local node names, model)."""
     circuits = subcircuits(text)
     if top.lower() not in circuits:
         raise ScanError(f"the netlist has no .subckt {top}")
@@ -71,7 +68,7 @@ def devices(text, top, instance, ports):
         for element, nodes, model in circuits[name][1]:
             here = [mapping.get(node, node if node in GROUND else f"{path}.{node}") for node in nodes]
             if KIT_DEVICE.match(model):
-                out.append((f"{path}.{element}", here))
+                out.append((f"{path}.{element}", here, nodes, model))
             elif model in circuits:
                 inner = circuits[model][0]
                 if len(inner) != len(nodes):
@@ -87,6 +84,60 @@ def devices(text, top, instance, ports):
     if not out:
         raise ScanError(f"no kit device under {instance}")
     return out
+
+
+def devices(text, top, instance, ports):
+    """The kit devices under one instance of top, each as (path, [node paths]).
+
+    ports are the nodes that the instance's ports meet in the bench, in the subcircuit's port order.
+    """
+    return [(path, here) for path, here, _, _ in _kit_devices(text, top, instance, ports)]
+
+
+def substrate_diffusions(text, top, instance, ports):
+    """The diffusions that sit in the substrate, as (device path, node path).
+
+    A body is the substrate where the device's own subcircuit calls it VSS or ground. A device in an
+    isolated p-well has that well as a port of its own, so it is left out even where the port is tied
+    to VSS above. Every n-well of a PMOS and the cathode of every junction whose anode is the
+    substrate count too.
+    """
+    substrate = GROUND | {"vss"}
+    out = []
+    for path, here, local, model in _kit_devices(text, top, instance, ports):
+        if "fet" in model:
+            if len(local) != 4:
+                raise ScanError(f"{path} is a MOS with {len(local)} nodes")
+            if "pfet" in model:
+                out.append((path, here[3]))
+            elif local[3] in substrate:
+                out += [(path, here[0]), (path, here[2])]
+        elif "diode" in model:
+            if len(local) != 2:
+                raise ScanError(f"{path} is a diode with {len(local)} nodes")
+            if local[0] in substrate:
+                out.append((path, here[1]))
+    return [(path, node) for path, node in out if node not in GROUND]
+
+
+def forward_bias(diffusions, waves):
+    """The largest forward bias of any substrate diffusion over the window, as (volts, device, node).
+
+    The substrate is ground, so a diffusion is forward-biased by the amount it falls below zero.
+    """
+    worst = None
+    for path, node in diffusions:
+        if node not in waves:
+            raise ScanError(f"no samples of {node} for {path}")
+        samples = waves[node]
+        if not samples or not all(math.isfinite(v) for v in samples):
+            raise ScanError(f"the samples of {node} are empty or not finite")
+        volts = -min(samples)
+        if worst is None or volts > worst[0]:
+            worst = (volts, path, node)
+    if worst is None:
+        raise ScanError("no diffusion sits in the substrate")
+    return worst
 
 
 def capacitors(text, top):

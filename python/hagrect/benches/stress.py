@@ -10,6 +10,7 @@ def stress(setting):
     code = common.choose_trim(setting)
     text = setting.netlist.read_text() + "\n" + (spice.root() / "spice/hagrect.spice").read_text()
     found_devices = scan.devices(text, "hagrect", "xdut", common.dut(code))
+    diffusions = scan.substrate_diffusions(text, "hagrect", "xdut", common.dut(code))
     probes = scan.nodes(found_devices)
     tables = {}
 
@@ -26,7 +27,9 @@ def stress(setting):
     waves = scan.read_table(setting.folder / tables[high], (CYCLES - WINDOW) * common.PERIOD)
     volts, device, first, second = scan.worst_pair(found_devices, waves)
     print(f"worst pair: {device} between {first} and {second}")
-    return {"vmax_v": volts, "rail_v": high}
+    forward, diffusion, node = scan.forward_bias(diffusions, waves)
+    print(f"worst substrate diffusion: {diffusion} at {node}")
+    return {"vmax_v": volts, "substrate_forward_v": forward, "rail_v": high}
 
 
 if __name__ == "__main__":
