@@ -46,8 +46,8 @@ build/models/junctions.spice: $(KIT_DIODES)
 
 # LAYOUT
 # Each block's script draws it with the kit's generators in build/layout/ and writes CELL.mag and CELL.gds
-# there. Both scripts source layout/drawing.tcl.
-DRAWN := multiplier clamp
+# there. Every script sources layout/drawing.tcl.
+DRAWN := multiplier clamp divider
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(DRAWN:%=build/layout/%.gds)
