@@ -11,7 +11,7 @@ PYTHON ?= python3
 all: netlist layout
 
 # NETLISTS
-netlist: $(NETLISTS) build/models/junctions.spice build/blocks/wells.spice
+netlist: $(NETLISTS) build/models/junctions.spice build/blocks/wells.spice build/blocks/pass.spice
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder.
 build/xschem/%.spice: xschem/%.sch
@@ -47,7 +47,7 @@ build/models/junctions.spice: $(KIT_DIODES)
 # LAYOUT
 # Each block's script draws it with the kit's generators in build/layout/ and writes CELL.mag and CELL.gds
 # there. Every script sources layout/drawing.tcl.
-DRAWN := multiplier clamp divider
+DRAWN := multiplier clamp divider ota pass
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(DRAWN:%=build/layout/%.gds)

@@ -13,7 +13,7 @@ T {PASS DEVICE} -200 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1
 W=10
 L=1
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -25,7 +25,9 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l7 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l8 sig_type=std_logic lab=VRAIL}
 T {L = 1 um cuts the off leakage at ff_hot, so the gate
 sits 0.2 V below VRAIL at no load and the OTA output
-stays saturated. Gate capacitance stays under 50 fF.} 100 -60 0 0 0.25 0.25 {}
+stays saturated. The gate capacitance budget is 50 fF, which
+the extraction exceeds (doc/notes/pass-layout.md).
+Four fingers of 2.5 um, so VOUT has two strips and VRAIL three.} 100 -90 0 0 0.25 0.25 {}
 T {DISABLE PULL-UP} -200 100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M2
 W=0.5
@@ -40,12 +42,5 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l9 sig_type=std_logic lab=VRAIL}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l10 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l11 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l12 sig_type=std_logic lab=VRAIL}
-T {ESTIMATED WIRE LOADS} -200 300 0 0 0.4 0.4 {}
-T {Estimated wire loads, removed once the block is drawn.} -200 330 0 0 0.25 0.25 {}
-C {devices/capa.sym} 0 380 0 0 {name=C1
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 350 0 1 {name=l13 sig_type=std_logic lab=GATE}
-C {devices/lab_pin.sym} 0 410 0 1 {name=l14 sig_type=std_logic lab=VRAIL}
+T {W/L = 0.5/0.5, a weak pull-up. It holds GATE at VRAIL
+while EN is low and adds little to the gate capacitance.} 100 170 0 0 0.25 0.25 {}
