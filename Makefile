@@ -47,7 +47,7 @@ build/models/junctions.spice: $(KIT_DIODES)
 # LAYOUT
 # Each block's script draws it with the kit's generators in build/layout/ and writes CELL.mag and CELL.gds
 # there. Every script sources layout/drawing.tcl.
-DRAWN := multiplier clamp divider ota pass
+DRAWN := multiplier clamp reference ota pass divider
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(DRAWN:%=build/layout/%.gds)

@@ -206,7 +206,7 @@ models give ten times the output conductance and VREF follows the rail.} -250 -5
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -300 0 0 {name=M13
 W=16
 L=1
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -461,10 +461,13 @@ mult=1}
 C {devices/lab_pin.sym} 520 270 0 1 {name=l138 sig_type=std_logic lab=FILTER7}
 C {devices/lab_pin.sym} 520 330 0 1 {name=l139 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 500 300 0 0 {name=l140 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 300 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 300 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=17.065 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 250 270 0 1 {name=l141 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 250 330 0 1 {name=l142 sig_type=std_logic lab=VSS}
 T {about 20 us with C1} -250 350 0 0 0.25 0.25 {}
+T {C1: two 30 x 17.065 um units, 1024 um2 as one 32 x 32 um plate,
+because the kit's generator stops at 30 um a side} 200 380 0 0 0.25 0.25 {}
+T {drawn as strips: R1 to R4 two of 162.5 um each, R5 to R12 six of 168.335 um each} -250 440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=M27
 W=0.42
 L=0.5
@@ -479,47 +482,4 @@ C {devices/lab_pin.sym} 420 330 0 1 {name=l144 sig_type=std_logic lab=VRAIL}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l145 sig_type=std_logic lab=VRAIL}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l146 sig_type=std_logic lab=VRAIL}
 T {empties C1 into VRAIL when the rail collapses, off in operation} 380 350 0 0 0.25 0.25 {}
-T {ESTIMATED WIRE LOADS} -250 450 0 0 0.4 0.4 {}
-C {devices/capa.sym} -250 550 0 0 {name=C2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -250 520 0 1 {name=l147 sig_type=std_logic lab=NET}
-C {devices/lab_pin.sym} -250 580 0 1 {name=l148 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} -140 550 0 0 {name=C3
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -140 520 0 1 {name=l149 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} -140 580 0 1 {name=l150 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} -30 550 0 0 {name=C4
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -30 520 0 1 {name=l151 sig_type=std_logic lab=RAW}
-C {devices/lab_pin.sym} -30 580 0 1 {name=l152 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 80 550 0 0 {name=C5
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 80 520 0 1 {name=l153 sig_type=std_logic lab=START}
-C {devices/lab_pin.sym} 80 580 0 1 {name=l154 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 190 550 0 0 {name=C6
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 190 520 0 1 {name=l155 sig_type=std_logic lab=SOURCE}
-C {devices/lab_pin.sym} 190 580 0 1 {name=l156 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 300 550 0 0 {name=C7
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 520 0 1 {name=l157 sig_type=std_logic lab=DRAIN}
-C {devices/lab_pin.sym} 300 580 0 1 {name=l158 sig_type=std_logic lab=VSS}
-T {estimated wire loads, removed once drawn} -250 600 0 0 0.25 0.25 {}
+T {four fingers of 4 um, as short as the unit row beside it} 260 -250 0 0 0.25 0.25 {}
