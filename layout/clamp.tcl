@@ -4,11 +4,6 @@ load clamp
 
 source [file join [file dirname [info script]] drawing.tcl]
 
-# HELPERS
-# Via from metal1 to metal2 on a source or drain strip centred at x.
-proc strip_via {x y1 y2} {contact via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2}
-proc m2_column {x y1 y2} {paint_box metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2}
-
 # DEVICES
 # Each guard ring carries metal1 on one side (viagt or viagb) for its tie.
 set pmos [generate sky130_fd_pr__pfet_01v8 {w 1 l 4 nf 1 viagt 100}]

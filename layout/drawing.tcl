@@ -23,6 +23,12 @@ proc generate {device overrides} {
     return [magic::gencell_makecell sky130::$device {*}$parameters]
 }
 
+# Via from metal1 to metal2 on a source or drain strip centred at x
+proc strip_via {x y1 y2} {contact via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2}
+
+# Metal2 column centred at x
+proc m2_column {x y1 y2} {paint_box metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2}
+
 # Lower left of the rotated fixed box at x0 y0
 proc place_cell {cell name x0 y0 orientation} {
     place_box $x0 $y0 $x0 $y0

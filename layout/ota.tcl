@@ -4,10 +4,6 @@ load ota
 
 source [file join [file dirname [info script]] drawing.tcl]
 
-# HELPERS
-proc strip_via {x y1 y2} {contact via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2}
-proc m2_column {x y1 y2} {paint_box metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2}
-
 # Node tracks in metal3 between the rows, by lower edge.
 array set track {sink 5.0 VBN 5.8 tail 6.6 INP 7.4 INN 12.2 mirror 13.0 OUT 13.8}
 set track_height 0.4

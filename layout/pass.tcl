@@ -4,10 +4,6 @@ load pass
 
 source [file join [file dirname [info script]] drawing.tcl]
 
-# HELPERS
-proc strip_via {x y1 y2} {contact via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2}
-proc m2_column {x y1 y2} {paint_box metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2}
-
 # DEVICES
 # Magic's w is per finger: four fingers of 2.5 um give W = 10 um.
 # M1's ring carries metal1 on its top side for the VRAIL tie. M2's ring merges with it and

@@ -26,7 +26,6 @@ proc place_at {cell name x y half_width half_height} {
     place_cell $cell $name [expr {$x - $half_width}] [expr {$y - $half_height}] 0
 }
 proc via_at {x y} {contact via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]}
-proc strip_via {x y1 y2} {contact via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2}
 proc column {x y1 y2} {paint_box metal2 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]}
 # A via2 and via3 stack alone leaves too little metal3, so it gets a pad.
 proc up_to_metal4 {x y} {
