@@ -6,8 +6,8 @@ concrete cases through the plan by hand from the kit's model parameters and simu
 A second set of cases came later from another reading of the plan and the specification. This
 table keeps each finding, its fix, and the test or run that covers it. The last column says
 whether that test has run and gives its result. "The full run" is the run of .ci/run in a
-fresh clone whose figures the README lists. In it the multiplier and the clamp were simulated
-from their extracted layouts and the other blocks from their schematics. Block decks are run by
+fresh clone whose figures the README lists (commit 703541b). In it all six blocks were simulated
+from their extracted layouts and only the wells leaf from its schematic. Block decks are run by
 `make blocks`, at another corner by hand with the deck's corner lines changed.
 
 .. list-table::
@@ -31,7 +31,7 @@ from their extracted layouts and the other blocks from their schematics. Block d
      - Run. multiplier_wells block deck (tt, -8 dBm, rail held at 1.35 and 1.40 V, extracted
        multiplier with the wells leaf): the reverse charge of each well junction is below
        2e-6 fC per cycle, and D2's and D4's p-well junctions conduct 0.115 fC per cycle forward,
-       against 35.0 fC pumped per cycle at 1.35 V. The junctions inside the transistor models are
+       against 34.9 fC pumped per cycle at 1.35 V (with D1 in its own well, see U2). The junctions inside the transistor models are
        not separated. Efficiency and regulation rows met in the full run.
    * - R2
      - VREF near 0.5 V from an lvt diode just above threshold drifts -5.3% at 70 C (ff) and +3.3%
@@ -41,7 +41,9 @@ from their extracted layouts and the other blocks from their schematics. Block d
        feedback factor is near 0.56.
      - function and vout_error rows at ss_cold and ff_hot, VREF temperature sweep
      - Run. reference_temp block deck (tt, schematic): VREF 0.660 V at 27 C, -0.43% at 0 C,
-       +0.92% at 70 C. function and vout_error rows met at every corner in the full run.
+       +0.92% at 70 C. The drawn reference's own row in signoff/reference.toml: at most 0.91%
+       (tt), 0.91% (ss_cold) and 1.02% (ff_hot) in the full run, extracted. function and
+       vout_error rows met at every corner in the full run.
    * - R3
      - The clamp's knee cannot fit its window. The shunt alone needs about 0.5 V of gate swing
        from 1 uA (ff_hot) to 3 mA (ss_cold), more than the 0.45 V window.
@@ -57,10 +59,10 @@ from their extracted layouts and the other blocks from their schematics. Block d
      - serious
      - Every RF bench starts from the whole circuit's operating point with the rail set and RF
        off, checks that the reference runs there, and prints no figure when the run is not steady.
-     - planted fault of a reference diode four times too wide against function_typical; pytest
-       cases of the steadiness test
-     - Run. The planted fault fails function_typical in the full run (VOUT 1.060 V at trim
-       code 15, 11.7% output error). The steadiness test has pytest cases.
+     - planted fault of a reference diode with segments four times too short, in the schematic
+       and the layout, against function_typical; pytest cases of the steadiness test
+     - Run. The planted fault fails function_typical in the full run (VREF 0.551 V, VOUT
+       1.123 V at trim code 15, 6.39% output error). The steadiness test has pytest cases.
    * - R5
      - An OTA gain range of 30 to 40 dB fails phase margin at 40 dB (ss_cold, 10 uA) and load
        error at 30 dB (70 C).
@@ -69,8 +71,11 @@ from their extracted layouts and the other blocks from their schematics. Block d
        (ss_cold), trim chosen at 5 uA.
      - phase_margin row at every corner and rail end, vout_error row at both loads
      - Run. ota_gain block deck (schematic): 36.1 dB at ss_cold, 36.6 dB at tt, 37.3 dB at
-       ff_hot, so the gain sits above the planned window at ff_hot. phase_margin row: least
-       69.5 degrees (ss_cold, 10 uA, 1.95 V) in the full run. vout_error row met at both loads.
+       ff_hot, so the gain sits above the planned window at ff_hot. The drawn OTA's own row in
+       signoff/ota.toml, with a bench bias: 36.0 dB (ss_cold) to 36.9 dB (ff_hot), extracted.
+       phase_margin row: least 68.2 degrees (ss_cold, 10 uA, 1.95 V) in the full run, against
+       69.5 degrees on the schematic. The extracted pass gate holds 51.5 fF at ss_cold, over the
+       planned 50 fF, and the margin shows the cost. vout_error row met at both loads.
    * - R6
      - A pfet_01v8 pass device has no gate drive at ss_cold and a 1.35 V rail, so it gives less
        than the 10 uA load and the loop has no crossover.
@@ -78,7 +83,8 @@ from their extracted layouts and the other blocks from their schematics. Block d
      - pfet_01v8_lvt pass device, with its leakage checked at ff_hot and 1.95 V.
      - phase_margin row at ss_cold and 1.35 V, DC dropout run
      - Run. pass_dropout block deck (ss_cold, 1.35 V, 10 uA, schematic): dropout 34 mV,
-       38 uA available. pass_leakage at ff_hot and 1.95 V: 4.0 nA. phase_margin met at ss_cold
+       38 uA available. The drawn pass device's own row in signoff/pass.toml: 34 mV at ss_cold
+       in the full run, extracted. pass_leakage at ff_hot and 1.95 V: 4.0 nA. phase_margin met at ss_cold
        and 1.35 V in the full run.
    * - R7
      - Start-up was judged only at 10 uA. At no load an overshoot falls back only through the
@@ -87,7 +93,7 @@ from their extracted layouts and the other blocks from their schematics. Block d
      - The startup row runs at 0 and 10 uA, and VREF reaches the OTA through a soft-start
        low-pass of about 20 us.
      - startup row at both loads
-     - Run. startup row at 0 and 10 uA: worst 92.5 us (ss_cold, 10 uA) in the full run.
+     - Run. startup row at 0 and 10 uA: worst 97.9 us (ss_cold, 10 uA) in the full run.
    * - R8
      - Trim switches gated from the rail make the line error depend on the rail, by 0.4 to 0.6%
        when RF sets the rail away from the trim rail.
@@ -96,15 +102,18 @@ from their extracted layouts and the other blocks from their schematics. Block d
      - vout_error row at -8 and +10 dBm, trim step table
      - Run. divider_switch block deck (ss_cold, 1.35 V gate, schematic): on-resistance
        0.24 to 0.33% of its segment. divider_trim at each corner: steps grow from 1.06% (code 1)
-       to 2.28% (code 15), 1.49% at code 8, equal to 0.01% between corners. vout_error row met.
+       to 2.28% (code 15), 1.49% at code 8, equal to 0.01% between corners. The drawn divider,
+       redrawn in 70 um unit strips, keeps its step from code 8 to 9 at 1.58% at every corner in
+       its own row in the full run, and its switches at 0.21 to 0.30% of their segments at
+       ss_cold (note on the divider's layout). vout_error row met.
    * - R9
      - The CPU count left out the planted faults and the bisections.
      - moderate
      - Faults aim at short rows, bisections start from narrow brackets, and the CI wall time is
        recorded for each configuration.
      - CI wall time in the README
-     - Run. 796 s of CI wall time on 8 cores, 778 s of it for signoff/hagrect.toml, recorded
-       in the README.
+     - Run. 1321 s of CI wall time on 8 cores, 1008 s of it for signoff/hagrect.toml and 278 s
+       for signoff/crossing.toml, recorded in the README.
    * - R10
      - The L-match loss was budgeted for a 1.65 kOhm input. Four diodes need about 1 V of RF, so
        the multiplier presents 4 to 6 kOhm and the match loses 25 to 35%.
@@ -144,7 +153,7 @@ from their extracted layouts and the other blocks from their schematics. Block d
      - reference start-up bench; the wake row, with the rail fed from the pump's measured
        current curve, both capacitors empty and EN rising at 1.40 V
      - Run. reference_startup block deck: the reference starts on slow ramps from zero and
-       from a sagged rail. Project row wake at every corner: at most 0.396 ms (ss_cold, 10 uA)
+       from a sagged rail. Project row wake at every corner: at most 0.397 ms (ss_cold, 10 uA)
        in the full run.
    * - T1
      - The clamp's light-current row failed between its own sample points. At ss_cold the loop
@@ -198,18 +207,56 @@ from their extracted layouts and the other blocks from their schematics. Block d
        and beta are fitted over a factor of three about the pulse's peak current, and the drop
        follows from the conduction angle. The bench also prints the model with each term left out.
      - model_agreement row at every corner
-     - Run. model_agreement met in the full run: the model lies 0.07 dB (tt), 0.34 dB (ss_cold)
+     - Run. model_agreement met in the full run: the model lies 0.31 dB (tt), 0.33 dB (ss_cold)
        and 0.17 dB (ff_hot) below the transistors. The drop at the average current moves the model
        0.66, 0.61 and 0.75 dB further below, as the review found. Leaving out the division moves
        it only 0.11 dB, because the model takes the input power from the output power and the
        diodes' loss, and C_p costs no power. It only raises the input resistance against the held
        match.
+   * - U1
+     - The passives crossing stood as a 'tool:' row, although a configuration of its own can
+       carry the corner of ss transistors with low resistors and capacitors and only the rows it
+       needs. It is the thinnest case of the clamp (step peak 1.912 V, stress 1.846 V).
+     - moderate
+     - signoff/crossing.toml includes the front end's cells and benches (signoff/parts/
+       front_end.toml) and holds stress and clamp_step at that corner, 0 C and 1.35 V. The
+       'tool:' row is removed.
+     - stress_low_passives and clamp_step_low_passives in CI
+     - Run. Both met in the full run, all six blocks extracted: stress 1.843 V, step peak
+       1.913 V.
+   * - U2
+     - D1 sat in the substrate, and its cathode N1 falls to -0.77 V on every cycle at +10 dBm
+       (ff_hot, extracted multiplier). Its n+ on N1 injects into the substrate, where SPICE has
+       no collector and DNW2 lies about 5 um away.
+     - serious
+     - D1 in a deep n-well of its own (DNW1) with its own p-well (PW1), both ports of the
+       multiplier tied to VSS at the top level, so the collected electrons return as D1's own
+       current. The wells leaf holds D1's junctions. The stress bench prints the largest forward
+       bias of any diffusion whose body is the substrate.
+     - project row substrate_forward at every corner, at most 0.3 V
+     - Run. Before the fix, in the stress bench at each corner (`signoff sim signoff/hagrect.toml
+       stress --corner CORNER`, multiplier and clamp extracted): 0.813 V (tt), 0.842 V (ss_cold)
+       and 0.770 V (ff_hot), each at N1, so the row fails everywhere. After it, in the full run:
+       0.0015, 0.0016 and 0.0019 V. Efficiency, regulation, model_agreement and stress met in the
+       full run.
+   * - U3
+     - D2's and D4's p-wells forward-bias into their deep n-wells while their diodes conduct.
+       Each is the emitter of a vertical PNP to the substrate, whose collector current the wells
+       leaf returns to the well instead of VSS.
+     - moderate
+     - Bound from the junction charge and the kit's vertical PNP at the same current density.
+       The design changes only if the bound passes 0.25 dB at the sensitivity point.
+     - multiplier_wells and well_pnp_gain block decks, and the note on the multiplier's layout
+     - Run. At -12.5 dBm and 1.35 V (tt, extracted multiplier) the two p-wells conduct 0.035 fC
+       a cycle forward against 12.0 fC pumped. The kit's PNP has alpha 0.72 to 0.84 at that
+       density and ten times it, so at most 0.24% of the pump's current is lost, about 0.01 dB.
+       No change.
 
 The same review raised three more items.
 
 - Stress margin (serious). The stress row read 1.905 V at ss_cold. Both the clamp repair and the
-  resizing had to keep it. The full run gives 1.727 V at tt, 1.786 V at ss_cold and 1.655 V at
-  ff_hot, with the multiplier and clamp extracted.
+  resizing had to keep it. The full run gives 1.727 V at tt, 1.786 V at ss_cold and 1.652 V at
+  ff_hot, with all six blocks extracted.
 - Trim code in the plain decks (minor). quiescent.sp and loop.sp take trim code 8, while the
   chain chooses 9 at tt. The decks now take the code as a parameter. The README states the code
   and gives both figures at the chosen codes.
@@ -218,4 +265,5 @@ The same review raised three more items.
 
 The crossings of the specification's ranges are recorded in the note on crossings. Before its
 repair the clamp missed its step row at ss with low resistors and capacitors (1.955 V). With the
-repaired clamp and both blocks extracted, `make crossings` meets every row there (1.912 V).
+repaired clamp and both blocks extracted, `make crossings` meets every row there (1.912 V). That
+crossing is now held by rows in CI, see U1.

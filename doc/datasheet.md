@@ -11,6 +11,7 @@ hagrect is a 900 MHz RF-to-DC power front end for batteryless sensor tags on SKY
 - 4-bit trim of the output divider, static pins, no logic
 - Quiescent current below 1 uA for clamp, reference and regulator
 - Python model of rail voltage and pump efficiency against input power, fitted at each corner from block simulations
+- Every block drawn with the kit's generators and its matching, and every figure below taken on the extracted layout
 
 ## Block diagram
 
@@ -63,35 +64,40 @@ The match was tuned once on the extracted multiplier at tt, at the sensitivity p
 
 ## Electrical characteristics
 
-Every figure in this table comes from one run of .ci/run in a fresh clone with an empty HOME at commit 0402f56 ("CI"), unless the Source column names another run. In it signoff/hagrect.toml simulated the multiplier and the clamp from their extracted layouts (Magic, capacitance only) and the wells leaf, reference, OTA, pass device and divider from their schematics. The three corners are tt (1.40 V, 27 C), ss_cold (ss, 1.35 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.95 V, 70 C, low resistors and capacitors). Typ is the tt figure. Min and Max are the least and largest over the three corners. Each corner's figure is the worst over the row's conditions and mismatch samples.
+Every figure in this table comes from one run of .ci/run in a fresh clone with an empty HOME at commit 703541b ("CI"), unless the Source column names another run. In it every configuration simulated all six blocks from their extracted layouts (Magic, capacitance only) and the wells leaf from its schematic. The three corners are tt (1.40 V, 27 C), ss_cold (ss, 1.35 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.95 V, 70 C, low resistors and capacitors). Typ is the tt figure. Min and Max are the least and largest over the three corners. Each corner's figure is the worst over the row's conditions and mismatch samples.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| output error, DC deviation plus peak ripple | 0 dBm, 5 uA | 0.31 | 0.53 | 0.74 | % | CI, chain, extracted |
-| output error after trim | -8 and +10 dBm, 0 and 10 uA, 8 mismatch samples | 0.86 | 0.86 | 2.25 | % | CI, chain, extracted |
-| DC output error, mean plus 3 sigma | 1.35 and 1.95 V, 0 and 10 uA, 100 mismatch samples | 2.28 | 2.58 | 3.31 | % | `make montecarlo`, extracted |
-| least available power for a 1.35 V rail | 10 uA load | -12.5 | -12.5 | -12.0 | dBm | CI, sensitivity, extracted |
-| least available power for a 1.35 V rail | 10 uA load | -12.67 | -12.57 | -12.34 | dBm | CI, sensitivity, model |
-| model against transistors on that figure | 10 uA load | 0.07 | 0.07 | 0.34 | dB | CI, sensitivity, model |
+| output error, DC deviation plus peak ripple | 0 dBm, 5 uA | 0.02 | 0.20 | 1.05 | % | CI, chain, extracted |
+| output error after trim | -8 and +10 dBm, 0 and 10 uA, 8 mismatch samples | 1.53 | 1.79 | 2.50 | % | CI, chain, extracted |
+| DC output error, mean plus 3 sigma | 1.35 and 1.95 V, 0 and 10 uA, 100 mismatch samples | 2.20 | 2.33 | 3.76 | % | `make montecarlo` at 703541b, extracted |
+| least available power for a 1.35 V rail | 10 uA load | -12.5 | -12.25 | -12.0 | dBm | CI, sensitivity, extracted |
+| least available power for a 1.35 V rail | 10 uA load | -12.67 | -12.56 | -12.33 | dBm | CI, sensitivity, model |
+| model against transistors on that figure | 10 uA load | 0.17 | 0.31 | 0.33 | dB | CI, sensitivity, model |
 | pump efficiency, rail held at 1.40 V | -8 dBm | 26.2 | 27.5 | 28.9 | % | CI, pump, extracted |
-| pump efficiency, rail held at 1.40 V | -10 dBm, tt and ss_cold | 26.8 | 28.7 | 28.7 | % | `make sweeps`, extracted |
-| rail | +10 dBm, 10 uA, tt and ss_cold | 1.686 | 1.686 | 1.770 | V | `make sweeps`, extracted |
-| largest voltage across a terminal pair of any device | +10 dBm, no load | 1.655 | 1.727 | 1.786 | V | CI, stress, extracted |
-| quiescent current of clamp, reference and regulator | 1.40 V rail, trim code 8 | | 0.926 | | uA | CI, quiescent, extracted |
-| quiescent current of clamp, reference and regulator | 1.40 V rail, trim code 9 | | 0.937 | | uA | `signoff sim signoff/hagrect.toml quiescent --corner tt --at code=9`, extracted |
-| regulator phase margin | 0 and 10 uA, 1.35 and 1.95 V rail, trim code 8 | 69.5 | 71.6 | 74.5 | deg | CI, loop, schematic |
-| start-up, 10 us rail ramp to 1.5 V until VOUT stays in 1.14 to 1.26 V | 0 and 10 uA | 54.1 | 75.5 | 92.5 | us | CI, startup, extracted |
-| wake, EN at 1.40 V on the pump's current until VOUT stays in band | -8 dBm, 0 and 10 uA | 0.346 | 0.369 | 0.396 | ms | CI, wake, extracted |
+| pump efficiency, rail held at 1.40 V | -10 dBm, tt and ss_cold | 26.8 | 28.7 | 28.7 | % | `make sweeps` at 703541b, extracted |
+| rail | +10 dBm, 10 uA, tt and ss_cold | 1.686 | 1.686 | 1.770 | V | `make sweeps` at 703541b, extracted |
+| largest voltage across a terminal pair of any device | +10 dBm, no load | 1.652 | 1.727 | 1.786 | V | CI, stress, extracted |
+| largest forward bias of a diffusion in the substrate | +10 dBm, no load | 0.0015 | 0.0015 | 0.0019 | V | CI, stress, extracted |
+| quiescent current of clamp, reference and regulator | 1.40 V rail, trim code 8 | | 0.928 | | uA | CI, quiescent, extracted |
+| quiescent current of clamp, reference and regulator | 1.40 V rail, trim code 9 | | 0.939 | | uA | `signoff sim signoff/hagrect.toml quiescent --corner tt --at code=9` at 703541b, extracted |
+| VREF drift from its 27 C value, reference alone | 0 to 70 C | 0.91 | 0.91 | 1.02 | % | CI, reference_temp, extracted |
+| regulator phase margin | 0 and 10 uA, 1.35 and 1.95 V rail, trim code 8 | 68.2 | 70.3 | 73.7 | deg | CI, loop, extracted |
+| pass device dropout, gate at 0.3 V | 10 uA | 12 | 25 | 34 | mV | CI, pass_dropout_alone, extracted |
+| start-up, 10 us rail ramp to 1.5 V until VOUT stays in 1.14 to 1.26 V | 0 and 10 uA | 58.3 | 80.0 | 97.9 | us | CI, startup, extracted |
+| wake, EN at 1.40 V on the pump's current until VOUT stays in band | -8 dBm, 0 and 10 uA | 0.346 | 0.370 | 0.397 | ms | CI, wake, extracted |
 | clamp loop phase margin | 3 mA pump current | 59.1 | 61.7 | 64.1 | deg | CI, clamp_loop, extracted |
 | clamp loop phase margin | 10 uA to 2 mA, eleven currents | 60.0 | 61.2 | 62.2 | deg | CI, clamp_loop, extracted |
-| peak rail for a 0 to 3 mA pump step, no RF | 10 nF rail | 1.678 | 1.789 | 1.871 | V | CI, clamp_step, extracted |
-| clamp current | 1.45 V rail, DC | 0.035 | 0.103 | 0.348 | uA | `make curves`, extracted |
-| rail at 1 mA of clamp current | DC | 1.580 | 1.692 | 1.775 | V | `make curves`, extracted |
-| reference noise at VOUT, estimate | 10 Hz to 100 kHz, trim code of the corner | 151 | 168 | 195 | uV rms | CI, sensitivity, schematic reference |
+| peak rail for a 0 to 3 mA pump step, no RF | 10 nF rail | 1.678 | 1.790 | 1.871 | V | CI, clamp_step, extracted |
+| peak rail for a 0 to 3 mA pump step, no RF | ss transistors, low resistors and capacitors, 0 C | | 1.913 | | V | CI, crossing, extracted |
+| clamp current | 1.45 V rail, DC | 0.035 | 0.103 | 0.348 | uA | `make curves` at 703541b, extracted |
+| rail at 1 mA of clamp current | DC | 1.580 | 1.692 | 1.775 | V | `make curves` at 703541b, extracted |
+| reference noise at VOUT, estimate | 10 Hz to 100 kHz, trim code of the corner | 149 | 165 | 191 | uV rms | CI, sensitivity, extracted |
 
 - The quiescent row of the specification is held at tt alone, so it has no Min or Max. The trim code chosen at tt is 9.
-- The regulator's loop deck holds only the regulator's blocks, which are not drawn, so its figure is the schematic's.
-- The noise figure is VREF's integrated noise from a .noise run of the front end at a 1.40 V rail times the divider's DC gain (1.75 to 1.87). It leaves out the OTA's and divider's own noise and the loop's response, and it says so where the sensitivity bench prints it. The reference's poly resistors give 23 to 25% of VREF's noise power, which shows that they make noise in the simulator.
+- The loop deck holds the reference, OTA, pass device and divider, all extracted. On their schematics the least margin was 69.5 degrees (CI run at commit 0402f56).
+- The crossing row's figure is the typical column's only because it has one corner, the crossing of slow transistors with low resistors and capacitors, where the clamp comes closest to its limit.
+- The noise figure is VREF's integrated noise from a .noise run of the front end at a 1.40 V rail times the divider's DC gain (1.76 to 1.88). It leaves out the OTA's and divider's own noise and the loop's response, and it says so where the sensitivity bench prints it. The reference's poly resistors give 23 to 25% of VREF's noise power, which shows that they make noise in the simulator.
 
 ## Model
 
@@ -107,76 +113,86 @@ At the sensitivity point the diodes' channel resistance at the peak is 326 to 41
 
 ## Typical curves
 
-Rail, pump efficiency and output error against available power, extracted (markers) and model (lines), tt and ss_cold (`make sweeps`, doc/datasheet/sweeps.csv):
+Rail, pump efficiency and output error against available power, extracted (markers) and model (lines), tt and ss_cold (`make sweeps` at 703541b, doc/datasheet/sweeps.csv):
 
 ![sweeps](datasheet/sweeps.png)
 
-Output against load at 0 dBm, tt, extracted (`make curves`):
+Output against load at 0 dBm, tt, extracted (`make curves` at 703541b):
 
 ![load](datasheet/load.png)
 
-Start-up after a 10 us rail ramp to 1.5 V and wake on the pump's current at -8 dBm, tt, 10 uA, extracted (`make curves`):
+Start-up after a 10 us rail ramp to 1.5 V and wake on the pump's current at -8 dBm, tt, 10 uA, extracted (`make curves` at 703541b):
 
 ![startup](datasheet/startup.png)
 ![wake](datasheet/wake.png)
 
-Clamp current against the rail at the three corners, extracted clamp with the schematic reference's VBN, DC (`make curves`):
+Clamp current against the rail at the three corners, extracted clamp with the extracted reference's VBN, DC (`make curves` at 703541b):
 
 ![clamp](datasheet/clamp.png)
 
-Reference noise at VOUT, estimate from .noise and the divider's gain, schematic reference (`make curves`):
+Reference noise at VOUT, estimate from .noise and the divider's gain, extracted reference (`make curves` at 703541b):
 
 ![noise](datasheet/noise.png)
 
-DC output error after trim for 100 mismatch samples at each corner, extracted (`make montecarlo`):
+DC output error after trim for 100 mismatch samples at each corner, extracted (`make montecarlo` at 703541b):
 
 ![montecarlo](datasheet/montecarlo.png)
 
 ## Trim table
 
-The trim search sets each code in turn at 27 C, with no mismatch, a 1.40 V rail and a 5 uA load, and chooses the code whose VOUT lies nearest 1.20 V for each process corner. The code is then held across supply, temperature and mismatch. VOUT in V at each code, from the sensitivity bench's trim search in CI (chosen codes in bold):
+The trim search sets each code in turn at 27 C, with no mismatch, a 1.40 V rail and a 5 uA load, and chooses the code whose VOUT lies nearest 1.20 V for each process corner. The code is then held across supply, temperature and mismatch. VOUT in V at each code, from the sensitivity bench's trim search in the CI run at commit 703541b, with all six blocks extracted (chosen codes in bold):
 
 | Code | TRIM3..0 | tt | ss | ff |
 |---|---|---|---|---|
-| 0 | 0000 | 1.0623 | 1.1023 | 1.0300 |
-| 1 | 0001 | 1.0735 | 1.1139 | 1.0409 |
-| 2 | 0010 | 1.0854 | 1.1263 | 1.0524 |
-| 3 | 0011 | 1.0980 | 1.1394 | 1.0646 |
-| 4 | 0100 | 1.1114 | 1.1532 | 1.0776 |
-| 5 | 0101 | 1.1256 | 1.1680 | 1.0914 |
-| 6 | 0110 | 1.1407 | 1.1836 | 1.1061 |
-| 7 | 0111 | 1.1569 | **1.2004** | 1.1217 |
-| 8 | 1000 | 1.1740 | 1.2181 | 1.1384 |
-| 9 | 1001 | **1.1925** | 1.2373 | 1.1563 |
-| 10 | 1010 | 1.2123 | 1.2578 | 1.1756 |
-| 11 | 1011 | 1.2337 | 1.2798 | **1.1963** |
-| 12 | 1100 | 1.2567 | 1.3034 | 1.2187 |
-| 13 | 1101 | 1.2815 | 1.3286 | 1.2429 |
-| 14 | 1110 | 1.3082 | 1.3548 | 1.2691 |
-| 15 | 1111 | 1.3367 | 1.3789 | 1.2975 |
+| 0 | 0000 | 1.0659 | 1.1060 | 1.0336 |
+| 1 | 0001 | 1.0772 | 1.1177 | 1.0446 |
+| 2 | 0010 | 1.0892 | 1.1300 | 1.0561 |
+| 3 | 0011 | 1.1018 | 1.1431 | 1.0684 |
+| 4 | 0100 | 1.1152 | 1.1570 | 1.0814 |
+| 5 | 0101 | 1.1294 | 1.1718 | 1.0952 |
+| 6 | 0110 | 1.1445 | 1.1875 | 1.1099 |
+| 7 | 0111 | 1.1607 | **1.2042** | 1.1255 |
+| 8 | 1000 | 1.1778 | 1.2219 | 1.1422 |
+| 9 | 1001 | **1.1963** | 1.2410 | 1.1601 |
+| 10 | 1010 | 1.2161 | 1.2614 | 1.1793 |
+| 11 | 1011 | 1.2373 | 1.2833 | **1.2000** |
+| 12 | 1100 | 1.2603 | 1.3068 | 1.2223 |
+| 13 | 1101 | 1.2849 | 1.3317 | 1.2464 |
+| 14 | 1110 | 1.3114 | 1.3573 | 1.2724 |
+| 15 | 1111 | 1.3395 | 1.3799 | 1.3005 |
 
-The step between codes grows from 1.1% at code 0 to 2.2% at code 15 (tt), so the trim resolution near 1.20 V is about 1.6%.
+The step between codes grows from 1.1% into code 1 to 2.1% into code 15 (tt), so the trim resolution near 1.20 V is about 1.6%.
 
 ## Layout
 
-The multiplier and the clamp are drawn by short Magic Tcl scripts (layout/multiplier.tcl, layout/clamp.tcl) with the kit's generators. Both pass the KLayout and Magic DRC decks with zero errors and match their schematics in LVS in CI.
+Each of the six blocks is drawn by a short Magic Tcl script in layout/ with the kit's generators, and the scripts share one file of drawing procedures. Every block passes the KLayout and Magic DRC decks with zero errors and matches its schematic in LVS in CI. The areas are the lvs figure CELL.area_um2 of the full CI run at commit 703541b.
 
-| Block | Area | Notes |
+| Block | Area | Matching and notes |
 |---|---|---|
-| multiplier | 7346.9 um2 | D1 in the substrate, D2 in a deep n-well on N2, D3 and D4 in one on VRAIL, each well a port (DNW2, DNW4) tied at the top level. C1 and C3 mirrored about the RF feed. |
-| clamp | 9772.4 um2 | shunt of 30 fingers of 10 um, repeated unit devices for the mirror and the sink, one res_high_po bank for the lead and the pull-down, six 1 pF MIM units |
+| multiplier | 7346.9 um2 | four identical diodes in one orientation. D1 in a deep n-well on VSS with its p-well on VSS, D2 in one on N2, D3 and D4 in one on VRAIL, each well and D1's p-well a port (PW1, DNW1, DNW2, DNW4) tied at the top level. C1 and C3 mirrored about the RF feed. |
+| clamp | 9772.4 um2 | shunt of 30 fingers of 10 um, the stack PMOS and mirror units in one row with dummies, the sink units together, one res_high_po bank for the lead and the pull-down, six 1 pF MIM units |
+| reference | 14782 um2 | the 1 and 8 units in one row (4, 1, 4) with dummies, the PMOS mirror in one row with dummies, the six diode segments side by side, R1 in eight strips side by side, the soft-start string folded into 48 strips of one length |
+| ota | 658.4 um2 | input pair and mirror pair each interdigitated ABBA with dummies, the eight tail units together |
+| pass | 48.6 um2 | one pfet_01v8_lvt of four fingers with its gate contacted at both ends, the EN pull-up beside it |
+| divider | 5028.4 um2 | one array of 62 strips of 70 um in one orientation, a dummy at each end, the upper and lower legs interleaved about the trim strips at the centre, the switches in a row below |
 
 ![multiplier](layout/multiplier.png)
 ![clamp layout](layout/clamp.png)
+![reference layout](layout/reference.png)
+![ota layout](layout/ota.png)
+![pass layout](layout/pass.png)
+![divider layout](layout/divider.png)
+
+The blocks are not yet assembled into one layout. The front end's top level is the hand-written netlist spice/hagrect.spice, which joins the six extracted blocks and the wells leaf.
 
 ## Not drawn and not checked
 
-- The reference, OTA, pass device, divider and the top level are not drawn. Their figures are the schematics', with estimated wire loads.
+- The top level is not drawn, so the wiring between the blocks, and its capacitance, is not in any figure.
 - Pads, ESD protection and the package are not designed. The shunt capacitor of the match must absorb their capacitance.
-- Extraction is capacitance only. Wire resistance and inductance are not extracted, and the multiplier's well junctions come from the wells leaf, since Magic's extraction leaves them out.
+- Extraction is capacitance only. Wire resistance and inductance are not extracted, and the multiplier's well junctions come from the wells leaf, since Magic's extraction leaves them out. The vertical PNPs of D2's and D4's p-wells are not modelled. Their cost is bounded at about 0.01 dB of sensitivity in the note on the multiplier's layout.
+- The pass device's gate holds 51.5 fF at ss_cold on the extraction, over the plan's 50 fF. The phase margin row shows its cost (68.2 degrees at ss_cold).
 - Antenna rules and density rules were not run.
 - The output error row uses 8 mismatch samples with RF. The 100-sample Monte Carlo is DC only, without ripple or the input range.
 - The sweeps and curves ran at tt and ss_cold, and the start-up and wake waveforms at tt and 10 uA only. ff_hot was not swept.
-- The crossing of the slow corner with low resistors and capacitors is covered by `make crossings` outside CI (step peak 1.912 V, stress 1.846 V), not by a row.
 - The noise figure is an estimate for the reference alone. ngspice has no periodic noise analysis, so the multiplier's and the regulator's noise under RF are not given.
 - No second band, no power-good output and no logic.

@@ -93,7 +93,7 @@ Before the multiplier was drawn, the chain bench could not run at ss_cold_low_pa
 
 - The pump, clamp and startup benches at the two rail crossings, because each sets its own rail (see Benches).
 - Mismatch at any crossing other than ss_cold in the target. The samples at ss_cold_low_passives above were run by hand.
-- A passives crossing cannot be kept as a row of signoff/hagrect.toml alone. A row's `at` sets only vdd, temp and parameters, so the crossing needs a [[corner]], and every locked row without a corner list then runs at it as well. `make crossings` stands in.
+- A passives crossing cannot be kept as a row of signoff/hagrect.toml alone. A row's `at` sets only vdd, temp and parameters, so the crossing needs a [[corner]], and every locked row without a corner list would then run at it as well. signoff/crossing.toml therefore holds that corner on its own, with the front end's cells and benches from signoff/parts/front_end.toml, and CI runs its rows stress_low_passives and clamp_step_low_passives there. In the CI run at commit 703541b, with all six blocks extracted, they read 1.843 V and 1.913 V.
 
 ## Run time
 

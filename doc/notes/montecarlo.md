@@ -27,30 +27,32 @@ Sample N uses seed N at every corner.
 
 ## Results
 
-These figures come from `make montecarlo` at commit 5607685, with the multiplier and the clamp extracted and the wells, reference, OTA, pass device and divider as schematics. The error is the worst of the four points for each sample.
+These figures come from `make montecarlo` at commit 703541b, with all six blocks extracted and the wells leaf as a schematic. The error is the worst of the four points for each sample.
 
 | Corner | Trim code | Samples | Failed | Mean (%) | Sigma (%) | Mean + 3 sigma (%) | Largest (%) | Limit (%) | Met |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 9 | 100 | 0 | 1.036 | 0.516 | 2.585 | 2.692 | 5 | yes |
-| ss_cold | 7 | 100 | 0 | 0.914 | 0.457 | 2.284 | 2.409 | 5 | yes |
-| ff_hot | 11 | 100 | 0 | 1.444 | 0.622 | 3.311 | 3.232 | 5 | yes |
+| tt | 9 | 100 | 0 | 1.007 | 0.442 | 2.334 | 2.439 | 5 | yes |
+| ss_cold | 7 | 100 | 0 | 0.918 | 0.427 | 2.197 | 2.567 | 5 | yes |
+| ff_hot | 11 | 100 | 0 | 1.674 | 0.695 | 3.760 | 3.999 | 5 | yes |
 
 The signed errors at each point, as mean and sigma in %, are:
 
 | Corner | 1.35 V, 0 uA | 1.35 V, 10 uA | 1.95 V, 0 uA | 1.95 V, 10 uA |
 |---|---|---|---|---|
-| tt | -0.21 / 0.72 | -0.81 / 0.72 | -0.06 / 0.72 | -0.58 / 0.72 |
-| ss_cold | +0.00 / 0.70 | -0.57 / 0.70 | +0.11 / 0.70 | -0.38 / 0.70 |
-| ff_hot | +1.14 / 0.75 | +0.43 / 0.74 | +1.35 / 0.75 | +0.74 / 0.75 |
+| tt | +0.01 / 0.71 | -0.64 / 0.71 | +0.18 / 0.71 | -0.37 / 0.71 |
+| ss_cold | +0.23 / 0.69 | -0.40 / 0.69 | +0.35 / 0.70 | -0.17 / 0.70 |
+| ff_hot | +1.40 / 0.74 | +0.57 / 0.73 | +1.64 / 0.74 | +0.92 / 0.74 |
 
-- The sigma of a point is close to 0.7% at every corner and point, and the four points of a sample have a correlation above 0.99 with each other at every corner. Mismatch therefore shifts a sample's four points together. The 10 uA load lowers the output by about 0.6% and the 1.95 V rail raises it by about 0.2%.
+- The sigma of a point is close to 0.7% at every corner and point, and the four points of a sample have a correlation above 0.99 with each other at every corner. Mismatch therefore shifts a sample's four points together. The 10 uA load lowers the output by about 0.65% and the 1.95 V rail raises it by about 0.2%.
 - At ff_hot every point sits higher than at tt. We did not split this shift between the process corner and the move from 27 C, where the trim is chosen, to 70 C.
-- Taken point by point, the largest mean magnitude plus 3 sigma of a signed error is 3.60%, at ff_hot with a 1.95 V rail and no load. It is larger than the table's 3.311% because the worst-point figure folds negative errors onto positive ones, which narrows its spread. Both are below 5%.
+- Taken point by point, the largest mean magnitude plus 3 sigma of a signed error is 3.87%, at ff_hot with a 1.95 V rail and no load. It is larger than the table's 3.760% because the worst-point figure folds negative errors onto positive ones, which narrows its spread. Both are below 5%.
 - Every sample's largest error is below 5%, so the row vout_error_dc_mismatch is also met.
 
-No sample failed. In 299 of the 300 main runs an operating point needed dynamic gmin stepping, which completed each time, and no run fell back to a transient one. The trim search checked the reference at every code.
+No sample failed. In each of the 300 main runs an operating point needed dynamic gmin stepping, which completed each time, and no run fell back to a transient one. The trim search checked the reference at every code.
 
-`make montecarlo` took 5 min 36 s of wall time and 9 min 35 s of user CPU time on two cores, with the netlists and layouts already built.
+With the reference, OTA, pass device and divider as schematics (commit 5607685) the mean plus 3 sigma was 2.585%, 2.284% and 3.311% at tt, ss_cold and ff_hot. The divider redrawn in unit strips lowered its feedback factor at code 8 by 0.40%, and VOUT at the chosen codes rose by about 0.3% (1.1963 V against 1.1925 V at tt and 1.2000 V against 1.1963 V at ff_hot, in the trim tables of the CI runs at commits 703541b and 0402f56). At ff_hot, where the errors are already positive, the mean rose most.
+
+`make montecarlo` took about 8 minutes of wall time on two cores at commit 703541b, while `make sweeps` shared the machine. At commit 5607685, alone, it took 5 min 36 s of wall time and 9 min 35 s of user CPU time.
 
 ## Not covered
 
