@@ -15,3 +15,7 @@ With its estimated wire loads removed and the wells leaf carrying conduction onl
 ## Layout drawn over an earlier run
 
 Magic's `load multiplier` reads build/layout/multiplier.mag where an earlier run left one, and the script then drew over the old cell. DRC reported the old and new capacitors overlapping. The script now deletes multiplier.mag before it loads the cell.
+
+## D1 injected into the substrate
+
+D1 sat in the substrate, and its cathode N1 swings below VSS on every cycle. At +10 dBm its n+ diffusions on N1 were forward biased by 0.77 to 0.84 V against the substrate at the three corners, and SPICE has no collector for the electrons that this injects. The cause is the first diode's place in the ladder: it is the only one whose cathode is a pumping node that falls below ground. The fix puts D1 in a deep n-well and a p-well of its own, both tied to VSS at the top level, and a project row now holds the largest forward bias of any substrate diffusion to 0.3 V. The section on substrate injection in the note on the multiplier's layout gives the runs.
