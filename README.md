@@ -132,6 +132,6 @@ The project needs `signoff` (the project's sign-off command), ngspice, xschem, M
 | benches/crossings/, benches/sweeps/, benches/curves/, benches/montecarlo/ | the configurations and scripts of the targets outside CI |
 | python/hagrect/ | the model, the command benches, the trim search, bisection, steadiness test, device-voltage scan, match calculation, noise estimate and the collectors of the targets outside CI |
 | tests/ | pytest cases, test inputs in tests/cases/ and planted faults in tests/faults/ |
-| signoff/ | the project's configurations, the copy of the specification's limits, the list of open items, and in parts/ the front end's cells and benches that two configurations include |
+| signoff/ | the project's configurations, the copy of the specification's limits, the list of open items, and in parts/ the pieces that several configurations include: the front end's cells and benches, and the drawn blocks' three corners |
 | doc/ | the datasheet, the design review table, design notes and the generated layout pictures |
 | doc/datasheet/ | the generated tables and pictures of the targets outside CI, with their plotting scripts |
