@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 20 0 0 1 {name=l8 sig_type=std_logic lab=VRAIL}
 T {L = 1 um cuts the off leakage at ff_hot, so the gate
 sits 0.2 V below VRAIL at no load and the OTA output
 stays saturated. The gate capacitance budget is 50 fF, which
-the extraction exceeds (doc/notes/pass-layout.md).
+the extraction exceeds (note on the pass device's layout).
 Four fingers of 2.5 um, so VOUT has two strips and VRAIL three.} 100 -90 0 0 0.25 0.25 {}
 T {DISABLE PULL-UP} -200 100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M2
