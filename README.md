@@ -31,7 +31,7 @@ A two-stage Dickson multiplier of diode-connected nfet_01v8_lvt devices charges 
 
 The datasheet (doc/datasheet.md) gives the electrical characteristics, typical curves, trim table and layout for an integrator.
 
-Every figure below comes from one full run of .ci/run in a fresh clone with an empty HOME, at commit 703541b. In that run every configuration simulated all six blocks (multiplier, clamp, reference, OTA, pass device and divider) from their extracted layouts (Magic, capacitance only), and only the wells leaf from its schematic. The Netlist column says which blocks each row's bench holds. Each cell gives the worst value at that corner over the row's conditions and mismatch samples. The chain, sensitivity, stress, startup and wake figures are printed by the project's own command benches.
+Every figure below comes from one full run of .ci/run in a fresh clone with an empty HOME, at commit 703541b. In that run every configuration simulated all six blocks (multiplier, clamp, reference, OTA, pass device and divider) from their extracted layouts (Magic, capacitance only), and only the wells leaf from its schematic. The Netlist column says which blocks each row's bench holds. Each cell gives the worst value at that corner over the row's conditions and mismatch samples. The chain, sensitivity, stress, startup and wake figures are printed by the project's own command benches. A second full run at commit fe73cfd, after the drawn blocks' configurations took their corners from one included file, gave the same values.csv for every configuration in 1576 s.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
