@@ -1,12 +1,12 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := multiplier wells clamp reference ota pass divider
+CELLS := multiplier wells clamp reference monitor ota pass divider
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlist layout pictures blocks sim crossings montecarlo sweeps curves test pytest signoff clean
+.PHONY: all netlist layout pictures blocks sim crossings montecarlo sweeps curves bursts test pytest signoff clean
 
 all: netlist layout
 
@@ -104,13 +104,28 @@ test: pytest signoff
 pytest:
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
+# The crossing runs its stress bisection one RF run after another on one core, so it runs beside
+# the front end's configuration instead of after it. Each prints its log when both have ended.
+CROSSING := signoff/crossing.toml
+FRONT_END := signoff/hagrect.toml
+BLOCK_CONFIGS := $(filter-out $(CROSSING) $(FRONT_END) %.limits.toml,$(CONFIGS))
+
 signoff: netlist layout
-	@for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	@for config in $(BLOCK_CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run -j $(JOBS) $$config || exit 1; \
 	  echo "$$config: $$(( $$(date +%s) - start )) s wall time"; \
 	done
+	@mkdir -p build/logs; start=$$(date +%s); status=0; \
+	{ signoff run -j 2 $(CROSSING) > build/logs/crossing.log 2>&1; echo $$? > build/logs/crossing.status; \
+	  echo "$$(( $$(date +%s) - start ))" > build/logs/crossing.seconds; } & \
+	signoff run -j $(JOBS) $(FRONT_END) > build/logs/hagrect.log 2>&1 || status=1; \
+	echo "$(FRONT_END): $$(( $$(date +%s) - start )) s wall time" >> build/logs/hagrect.log; \
+	wait; \
+	[ "$$(cat build/logs/crossing.status)" = 0 ] || status=1; \
+	echo "$(CROSSING): $$(cat build/logs/crossing.seconds) s wall time" >> build/logs/crossing.log; \
+	cat build/logs/crossing.log build/logs/hagrect.log; \
+	exit $$status
 
 clean:
 	rm -rf build
@@ -154,3 +169,10 @@ sweeps: netlist layout
 # noise and the output against load, each a CSV and a PNG in doc/datasheet/.
 curves: netlist layout
 	PYTHONPATH=python $(PYTHON) benches/curves/run.py
+
+# BURSTS
+# Outside CI. The burst model's period and duty cycle against available power at tt, the burst
+# bench at -16 and -14 dBm beside it, and one waveform of two bursts, into doc/datasheet/bursts.csv,
+# burst_wave.csv and bursts.png.
+bursts: netlist layout
+	PYTHONPATH=python $(PYTHON) benches/bursts/run.py

@@ -6,7 +6,7 @@
 * far below the crossover and only raises the margin.
 .param ipump=3e-3
 ipump 0 VRAIL {ipump}
-xreference VRAIL VREF VBN 0 reference
+xreference VRAIL VREF RAW VBN VRAIL 0 reference
 xrail VRAIL 0 storage_cap
 
 * LOOP BREAK

@@ -6,39 +6,39 @@
 vhigh HIGH 0 {vdd}
 
 * ONE DIVIDER FOR EACH CODE
-* Pins are VOUT FB TRIM0 TRIM1 TRIM2 TRIM3 VSS. Each copy has its own VOUT source for its current.
+* Pins are VOUT FB PGTAP TRIM0 TRIM1 TRIM2 TRIM3 VSS. Each copy has its own VOUT source for its current.
 vout0 VOUT0 0 1.20
-xcode0 VOUT0 FB0 0 0 0 0 0 divider
+xcode0 VOUT0 FB0 PGTAP0 0 0 0 0 0 divider
 vout1 VOUT1 0 1.20
-xcode1 VOUT1 FB1 HIGH 0 0 0 0 divider
+xcode1 VOUT1 FB1 PGTAP1 HIGH 0 0 0 0 divider
 vout2 VOUT2 0 1.20
-xcode2 VOUT2 FB2 0 HIGH 0 0 0 divider
+xcode2 VOUT2 FB2 PGTAP2 0 HIGH 0 0 0 divider
 vout3 VOUT3 0 1.20
-xcode3 VOUT3 FB3 HIGH HIGH 0 0 0 divider
+xcode3 VOUT3 FB3 PGTAP3 HIGH HIGH 0 0 0 divider
 vout4 VOUT4 0 1.20
-xcode4 VOUT4 FB4 0 0 HIGH 0 0 divider
+xcode4 VOUT4 FB4 PGTAP4 0 0 HIGH 0 0 divider
 vout5 VOUT5 0 1.20
-xcode5 VOUT5 FB5 HIGH 0 HIGH 0 0 divider
+xcode5 VOUT5 FB5 PGTAP5 HIGH 0 HIGH 0 0 divider
 vout6 VOUT6 0 1.20
-xcode6 VOUT6 FB6 0 HIGH HIGH 0 0 divider
+xcode6 VOUT6 FB6 PGTAP6 0 HIGH HIGH 0 0 divider
 vout7 VOUT7 0 1.20
-xcode7 VOUT7 FB7 HIGH HIGH HIGH 0 0 divider
+xcode7 VOUT7 FB7 PGTAP7 HIGH HIGH HIGH 0 0 divider
 vout8 VOUT8 0 1.20
-xcode8 VOUT8 FB8 0 0 0 HIGH 0 divider
+xcode8 VOUT8 FB8 PGTAP8 0 0 0 HIGH 0 divider
 vout9 VOUT9 0 1.20
-xcode9 VOUT9 FB9 HIGH 0 0 HIGH 0 divider
+xcode9 VOUT9 FB9 PGTAP9 HIGH 0 0 HIGH 0 divider
 vout10 VOUT10 0 1.20
-xcode10 VOUT10 FB10 0 HIGH 0 HIGH 0 divider
+xcode10 VOUT10 FB10 PGTAP10 0 HIGH 0 HIGH 0 divider
 vout11 VOUT11 0 1.20
-xcode11 VOUT11 FB11 HIGH HIGH 0 HIGH 0 divider
+xcode11 VOUT11 FB11 PGTAP11 HIGH HIGH 0 HIGH 0 divider
 vout12 VOUT12 0 1.20
-xcode12 VOUT12 FB12 0 0 HIGH HIGH 0 divider
+xcode12 VOUT12 FB12 PGTAP12 0 0 HIGH HIGH 0 divider
 vout13 VOUT13 0 1.20
-xcode13 VOUT13 FB13 HIGH 0 HIGH HIGH 0 divider
+xcode13 VOUT13 FB13 PGTAP13 HIGH 0 HIGH HIGH 0 divider
 vout14 VOUT14 0 1.20
-xcode14 VOUT14 FB14 0 HIGH HIGH HIGH 0 divider
+xcode14 VOUT14 FB14 PGTAP14 0 HIGH HIGH HIGH 0 divider
 vout15 VOUT15 0 1.20
-xcode15 VOUT15 FB15 HIGH HIGH HIGH HIGH 0 divider
+xcode15 VOUT15 FB15 PGTAP15 HIGH HIGH HIGH HIGH 0 divider
 
 .control
 op
@@ -54,6 +54,24 @@ foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "step_pct_code$code = $&step"
   let previous = factor
 end
+
+* POWER-GOOD SHARE
+* PG trips where PGTAP reaches VREF and the loop holds FB at VREF, so the trip lies at
+* V(FB)/V(PGTAP) of the regulated VOUT.
+let least = 100
+let largest = 0
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let share = 100*v(FB$code)/v(PGTAP$code)
+  echo "share_pct_code$code = $&share"
+  if share < least
+    let least = share
+  end
+  if share > largest
+    let largest = share
+  end
+end
+echo "share_pct_least = $&least"
+echo "share_pct_largest = $&largest"
 
 * CURRENT AT CODE 8
 let current8 = -i(vout8)*1e9

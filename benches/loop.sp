@@ -3,13 +3,13 @@
 
 * RAIL AND BIAS
 vrail VRAIL 0 {vdd}
-xreference VRAIL VREF VBN 0 reference
+xreference VRAIL VREF RAW VBN VRAIL 0 reference
 
 * REGULATOR
 * EN is tied high.
 xota INP VREF GATE VBN VRAIL VRAIL 0 ota
 xpass VRAIL GATE VOUT VRAIL pass
-xdivider VOUT FB TRIM0 TRIM1 TRIM2 TRIM3 0 divider
+xdivider VOUT FB PGTAP TRIM0 TRIM1 TRIM2 TRIM3 0 divider
 
 * TRIM PINS
 * The figure is taken at trim code 8, the middle of the range, unless --at code= names another.

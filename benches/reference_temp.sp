@@ -2,7 +2,7 @@
 
 * REFERENCE
 vrail VRAIL 0 {vdd}
-xreference VRAIL VREF VBN 0 reference
+xreference VRAIL VREF RAW VBN VRAIL 0 reference
 
 .control
 dc temp 0 70 1

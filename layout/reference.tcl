@@ -16,6 +16,9 @@ set kick [generate sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 1 viagb 100}]
 set mirror [generate sky130_fd_pr__pfet_01v8 {w 5 l 20 nf 1 viagt 100}]
 set pullup [generate sky130_fd_pr__pfet_01v8 {w 0.6 l 20 nf 1 viagt 100}]
 set discharge [generate sky130_fd_pr__pfet_01v8 {w 0.42 l 0.5 nf 1 viagt 100}]
+set switch_n [generate sky130_fd_pr__nfet_01v8_lvt {w 0.42 l 0.25 nf 1 viagb 100}]
+set switch_p [generate sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 0.35 nf 1 viagt 100}]
+set inverter_p [generate sky130_fd_pr__pfet_01v8 {w 0.42 l 1 nf 1 viagt 100}]
 set ptat [generate sky130_fd_pr__res_high_po_0p35 {l 162.5 nx 8 viagb 100}]
 set filter [generate sky130_fd_pr__res_high_po_0p35 {l 168.335 nx 48 viagb 100}]
 set capacitor [generate sky130_fd_pr__cap_mim_m3_1 {w 30 l 17.065 nx 1 ny 2}]
@@ -36,13 +39,18 @@ proc up_to_metal4 {x y} {
 
 # Metal3 tracks below the devices, bottom to top. Every terminal that leaves its device
 # drops from via1 at (x, y) to its track on a metal2 column and meets it through via2.
-set tracks {VSS {0 2} START {2.85 3.35} VBN {4.45 4.95} NET {6.05 6.55} RAW {7.65 8.15}}
-proc drop {x y net} {
-    via_at $x $y
+# ENABLE and DISABLE share the heights of START and VBN left of the diode stack.
+set tracks {VSS {0 2} START {2.85 3.35} ENABLE {2.85 3.35} VBN {4.45 4.95} DISABLE {4.45 4.95} NET {6.05 6.55} RAW {7.65 8.15}}
+proc reach {x y net} {
     set middle [expr {([lindex [dict get $::tracks $net] 0] + [lindex [dict get $::tracks $net] 1]) / 2.0}]
     column $x [expr {$middle - 0.2}] $y
     contact via2 [expr {$x - 0.14}] [expr {$middle - 0.14}] [expr {$x + 0.14}] [expr {$middle + 0.14}]
 }
+proc drop {x y net} {
+    via_at $x $y
+    reach $x $y $net
+}
+proc via2_at {x y} {contact via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]}
 
 # FLOORPLAN
 set diode_x 33.88
@@ -60,10 +68,16 @@ set ptat_bottom 23.0
 set filter_bottom 30.79
 set capacitor_x 16.0
 set capacitor_y 49.0
+set switch_y 11.0
+set switch_p_y 14.6
+set inverter_x 11.0
+set shunt_x 17.0
+set pair_x 24.0
 
 # TRACKS
 dict for {net span} $tracks {
-    set extent [dict get {VSS {0.07 197.5} START {79.9 176.0} VBN {43.7 132.6} NET {56.9 143.9} RAW {33.5 175.5}} $net]
+    set extent [dict get {VSS {0.07 197.5} START {79.9 176.0} ENABLE {10.6 24.4} VBN {43.7 132.6} DISABLE {11.4 17.3}
+        NET {56.9 143.9} RAW {22.3 175.5}} $net]
     paint_box metal3 [lindex $extent 0] [lindex $span 0] [lindex $extent 1] [lindex $span 1]
 }
 
@@ -86,7 +100,7 @@ via_at $left $y(0)
 paint_box metal2 [expr {$left - 0.13}] [expr {$y(0) - 0.13}] [expr {$diode_x + 0.13}] [expr {$y(0) + 0.13}]
 via_at $left [expr {$y(5) - 1.035}]
 drop $left $y(5) VSS
-drop $diode_x [expr {$filter_bottom + 0.74}] RAW
+reach $diode_x [expr {$y(0) + 0.525}] RAW
 
 # UNIT ROW
 # Dummy, M2 to M5, M1, M6 to M9, dummy, then the start-up sinks M24 and M25. Left strips are
@@ -239,7 +253,7 @@ proc chain {bottom count right_jumper} {
 }
 chain $ptat_bottom 8 [expr {$bank_left + 165.6}]
 chain $filter_bottom 48 [expr {$bank_left + 171.4}]
-# VSS at R1's strip 0 to the ring, SOURCE at strip 7, RAW at the filter's strip 47.
+# VSS at R1's strip 0 to the ring, SOURCE at strip 7, FILTER0 at the filter's strip 47.
 set end_y [strip_y $ptat_bottom 8 0]
 paint_box metal1 [expr {$bank_left + 0.1}] [expr {$end_y - 0.125}] [expr {$bank_left + 0.6}] [expr {$end_y + 0.125}]
 set source_y [strip_y $ptat_bottom 8 7]
@@ -275,11 +289,88 @@ up_to_metal4 $vref_x $vref_low
 paint_box metal4 [expr {$stub_x - 0.4}] [expr {$vref_low - 0.25}] [expr {$vref_x + 0.25}] [expr {$vref_low + 0.25}]
 paint_box metal4 [expr {$stub_x - 0.4}] [expr {$vref_low - 0.25}] [expr {$stub_x + 0.4}] [expr {$capacitor_y - 17.3}]
 
+# ENABLE SWITCHES
+# Left of the diode stack, under the VREF band. Three columns, NMOS below and PMOS above:
+# the inverter M32 and M31, the shunt M30, and the switch pair M28 and M29.
+# M30 and M32 are the generated cell of M26.
+place_at $kick M32 $inverter_x $switch_y 1.215 0.995
+place_at $inverter_p M31 $inverter_x $switch_p_y 1.215 1.04
+place_at $kick M30 $shunt_x $switch_y 1.215 0.995
+place_at $switch_n M28 $pair_x $switch_y 0.84 0.995
+place_at $switch_p M29 $pair_x $switch_p_y 0.89 1.04
+
+# A metal3 strip continues the VRAIL rail over the unit row to the two PMOS rings.
+set rail_y 19.75
+paint_box metal3 [expr {$inverter_x - 1.0}] 19.5 $pmos_left 20.0
+
+# Inverter: sources and rings on the left strips, DISABLE on the right strips, ENABLE through
+# both gate contacts on the middle column.
+set x [expr {$inverter_x - 0.645}]
+via_at $x [expr {$switch_y - 0.995}]
+drop $x $switch_y VSS
+via_at $x $switch_p_y
+via_at $x [expr {$switch_p_y + 1.04}]
+column $x $switch_p_y $rail_y
+via2_at $x $rail_y
+via_at $inverter_x [expr {$switch_y - 0.485}]
+drop $inverter_x [expr {$switch_p_y + 0.53}] ENABLE
+set disable_x [expr {$inverter_x + 0.645}]
+via_at $disable_x $switch_y
+drop $disable_x $switch_p_y DISABLE
+
+# Shunt: source and ring to VSS, gate to DISABLE, drain up to the VREF band.
+set x [expr {$shunt_x - 0.645}]
+via_at $x [expr {$switch_y - 0.995}]
+drop $x $switch_y VSS
+drop $shunt_x [expr {$switch_y - 0.485}] DISABLE
+set x [expr {$shunt_x + 0.645}]
+via_at $x $switch_y
+column $x $switch_y $vref_low
+up_to_metal4 $x $vref_low
+
+# Switch pair: RAW on the left strips and FILTER0 on the right strips, each led out on metal2
+# to a column beside the pair. The short channel of M28 leaves too little room for a gate via
+# in line with the strip vias, so its gate via sits lower on the contact.
+set raw_column [expr {$pair_x - 1.4}]
+set filter_column [expr {$pair_x + 1.4}]
+foreach {row_y offset} [list $switch_y 0.27 $switch_p_y 0.32] {
+    via_at [expr {$pair_x - $offset}] $row_y
+    via_at [expr {$pair_x + $offset}] $row_y
+    paint_box metal2 [expr {$raw_column - 0.13}] [expr {$row_y - 0.13}] [expr {$pair_x - $offset}] [expr {$row_y + 0.13}]
+    paint_box metal2 [expr {$pair_x + $offset}] [expr {$row_y - 0.13}] [expr {$filter_column + 0.13}] [expr {$row_y + 0.13}]
+}
+reach $raw_column [expr {$switch_p_y + 0.13}] RAW
+# The unused gate contacts of the short pair are below metal1's least area, so they grow
+# away from the strips.
+paint_box metal1 [expr {$pair_x - 0.145}] [expr {$switch_y + 0.37}] [expr {$pair_x + 0.145}] [expr {$switch_y + 0.75}]
+paint_box metal1 [expr {$pair_x - 0.155}] [expr {$switch_p_y - 0.8}] [expr {$pair_x + 0.155}] [expr {$switch_p_y - 0.415}]
+drop $pair_x [expr {$switch_y - 0.55}] ENABLE
+drop [expr {$pair_x + 0.55}] [expr {$switch_y - 0.995}] VSS
+set x [expr {$pair_x + 0.6}]
+via_at $x [expr {$switch_p_y + 1.04}]
+column $x [expr {$switch_p_y + 1.04}] $rail_y
+via2_at $x $rail_y
+
+# DISABLE to M29's gate over the top of the group.
+set disable_y 17.5
+via_at $pair_x [expr {$switch_p_y + 0.53}]
+column $pair_x [expr {$switch_p_y + 0.53}] $disable_y
+column $disable_x $switch_p_y $disable_y
+paint_box metal2 [expr {$disable_x - 0.13}] [expr {$disable_y - 0.13}] [expr {$pair_x + 0.13}] [expr {$disable_y + 0.13}]
+
+# FILTER0 up beside the diode stack to the filter's strip 47.
+set strap_y 22.4
+column $filter_column [expr {$switch_y - 0.13}] $strap_y
+paint_box metal2 [expr {$filter_column - 0.13}] [expr {$strap_y - 0.13}] [expr {$diode_x + 0.13}] [expr {$strap_y + 0.13}]
+column $diode_x [expr {$strap_y - 0.13}] [strip_y $filter_bottom 48 47]
+
 # PORTS
 port_label VRAIL metal3 [expr {$pmos_left + 1.0}] 18.0 [expr {$pmos_left + 3.0}] 20.0 1
 port_label VREF metal4 5.0 [expr {$capacitor_y - 5.0}] 7.0 [expr {$capacitor_y - 3.0}] 2
-port_label VBN metal3 100.0 4.45 102.0 4.95 3
-port_label VSS metal3 100.0 0.0 102.0 2.0 4
+port_label RAW metal3 100.0 7.65 102.0 8.15 3
+port_label VBN metal3 100.0 4.45 102.0 4.95 4
+port_label ENABLE metal3 13.0 2.85 15.0 3.35 5
+port_label VSS metal3 100.0 0.0 102.0 2.0 6
 
 # SAVE
 # The empty start-up cell would be written too.

@@ -177,7 +177,7 @@ def test_stale_tables_are_not_read(tmp_path, monkeypatch):
 
 def test_deck_probes_the_reference_in_the_front_end(tmp_path):
     text = noise.deck(setting(tmp_path), 9)
-    assert "xdut 0 VRAIL VOUT VRAIL VRAIL 0 0 VRAIL 0 hagrect" in text
+    assert "xdut 0 VRAIL VOUT VRAIL 0 PG VRAIL 0 0 VRAIL 0 hagrect" in text
     assert f"vrail VRAIL 0 {common.TRIM_RAIL} ac 1" in text
     assert "noise v(xdut.vref) vrail dec 20 10 100000 1" in text
     assert "rload VOUT 0 240000" in text

@@ -6,8 +6,10 @@ S {}
 E {}
 C {devices/iopin.sym} -600 -400 0 0 {name=p1 lab=VRAIL}
 C {devices/opin.sym} -600 -360 0 0 {name=p2 lab=VREF}
-C {devices/opin.sym} -600 -320 0 0 {name=p3 lab=VBN}
-C {devices/iopin.sym} -600 -280 0 0 {name=p4 lab=VSS}
+C {devices/opin.sym} -600 -320 0 0 {name=p5 lab=RAW}
+C {devices/opin.sym} -600 -280 0 0 {name=p3 lab=VBN}
+C {devices/ipin.sym} -600 -240 0 0 {name=p6 lab=ENABLE}
+C {devices/iopin.sym} -600 -200 0 0 {name=p4 lab=VSS}
 T {BETA MULTIPLIER} -400 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -200 0 0 {name=M1
 W=2
@@ -402,7 +404,7 @@ L=1010
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -250 270 0 1 {name=l117 sig_type=std_logic lab=RAW}
+C {devices/lab_pin.sym} -250 270 0 1 {name=l117 sig_type=std_logic lab=FILTER0}
 C {devices/lab_pin.sym} -250 330 0 1 {name=l118 sig_type=std_logic lab=FILTER1}
 C {devices/lab_pin.sym} -270 300 0 0 {name=l119 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} -140 300 0 0 {name=R6
@@ -483,3 +485,77 @@ C {devices/lab_pin.sym} 380 300 0 0 {name=l145 sig_type=std_logic lab=VRAIL}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l146 sig_type=std_logic lab=VRAIL}
 T {empties C1 into VRAIL when the rail collapses, off in operation} 380 350 0 0 0.25 0.25 {}
 T {four fingers of 4 um, as short as the unit row beside it} 260 -250 0 0 0.25 0.25 {}
+T {ENABLE SWITCHES} 700 200 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 300 0 0 {name=M28
+W=0.42
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 270 0 1 {name=l147 sig_type=std_logic lab=RAW}
+C {devices/lab_pin.sym} 720 330 0 1 {name=l148 sig_type=std_logic lab=FILTER0}
+C {devices/lab_pin.sym} 680 300 0 0 {name=l149 sig_type=std_logic lab=ENABLE}
+C {devices/lab_pin.sym} 720 300 0 1 {name=l150 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 810 300 0 0 {name=M29
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 830 270 0 1 {name=l151 sig_type=std_logic lab=RAW}
+C {devices/lab_pin.sym} 830 330 0 1 {name=l152 sig_type=std_logic lab=FILTER0}
+C {devices/lab_pin.sym} 790 300 0 0 {name=l153 sig_type=std_logic lab=DISABLE}
+C {devices/lab_pin.sym} 830 300 0 1 {name=l154 sig_type=std_logic lab=VRAIL}
+T {Series switch from RAW to the filter. It carries no DC current once VREF has settled,
+and at ss_cold, 0 C and a 1.27 V rail it still conducts, well under 1 MOhm beside the 8 MOhm.
+Short channels keep the charge it leaves on RAW small when it opens. M28 is
+the shortest that leaves room in the layout for a via on each strip.} 700 350 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 500 0 0 {name=M30
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 470 0 1 {name=l155 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 720 530 0 1 {name=l156 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 500 0 0 {name=l157 sig_type=std_logic lab=DISABLE}
+C {devices/lab_pin.sym} 720 500 0 1 {name=l158 sig_type=std_logic lab=VSS}
+T {Empties C1 while ENABLE is low, far under 1 us. Standard threshold and L 1 um keep
+its leakage at ff_hot near 1 pA, which drops about 10 uV across the filter.} 700 550 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 680 0 0 {name=M31
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 650 0 1 {name=l159 sig_type=std_logic lab=VRAIL}
+C {devices/lab_pin.sym} 720 710 0 1 {name=l160 sig_type=std_logic lab=DISABLE}
+C {devices/lab_pin.sym} 680 680 0 0 {name=l161 sig_type=std_logic lab=ENABLE}
+C {devices/lab_pin.sym} 720 680 0 1 {name=l162 sig_type=std_logic lab=VRAIL}
+C {sky130_fd_pr/nfet_01v8.sym} 810 680 0 0 {name=M32
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 830 650 0 1 {name=l163 sig_type=std_logic lab=DISABLE}
+C {devices/lab_pin.sym} 830 710 0 1 {name=l164 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 790 680 0 0 {name=l165 sig_type=std_logic lab=ENABLE}
+C {devices/lab_pin.sym} 830 680 0 1 {name=l166 sig_type=std_logic lab=VSS}
+T {Inverter for DISABLE. ENABLE moves fast and never rests near the switching point,
+so a small long-channel pair draws no standing current.} 700 730 0 0 0.25 0.25 {}

@@ -12,7 +12,7 @@
 * The reference sits before the probe, so the probe reads the clamp alone.
 vrail SUPPLY 0 {vdd}
 vprobe SUPPLY VRAIL 0
-xreference SUPPLY VREF VBN 0 reference
+xreference SUPPLY VREF RAW VBN SUPPLY 0 reference
 xclamp VRAIL VBN 0 clamp
 
 .control

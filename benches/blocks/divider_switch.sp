@@ -14,7 +14,7 @@ vtrim0 TRIM0 0 0
 vtrim1 TRIM1 0 0
 vtrim2 TRIM2 0 0
 vtrim3 TRIM3 0 0
-xdivider VOUT FB TRIM0 TRIM1 TRIM2 TRIM3 0 divider
+xdivider VOUT FB PGTAP TRIM0 TRIM1 TRIM2 TRIM3 0 divider
 
 .control
 set num_threads=1

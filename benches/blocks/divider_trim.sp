@@ -13,7 +13,7 @@ vtrim0 TRIM0 0 0
 vtrim1 TRIM1 0 0
 vtrim2 TRIM2 0 0
 vtrim3 TRIM3 0 0
-xdivider VOUT FB TRIM0 TRIM1 TRIM2 TRIM3 0 divider
+xdivider VOUT FB PGTAP TRIM0 TRIM1 TRIM2 TRIM3 0 divider
 
 * TRIM CODES 0 TO 15
 * A step is the rise of VOUT from the code below it, for a fixed reference.

@@ -12,7 +12,7 @@
 
 * RAIL AND BIAS
 vrail VRAIL 0 {vdd}
-xreference VRAIL VREF VBN 0 reference
+xreference VRAIL VREF RAW VBN VRAIL 0 reference
 
 * REGULATOR, TRIM CODE 8
 venable EN 0 0
@@ -20,7 +20,7 @@ vprobe_ota VRAIL rail_ota 0
 vprobe_pass VRAIL rail_pass 0
 xota FB VREF GATE VBN EN rail_ota 0 ota
 xpass rail_pass GATE VOUT EN pass
-xdivider VOUT FB 0 0 0 VRAIL 0 divider
+xdivider VOUT FB PGTAP 0 0 0 VRAIL 0 divider
 rload VOUT 0 120k
 
 .control

@@ -12,13 +12,13 @@
 
 * RAIL AND BIAS
 vrail VRAIL 0 {vdd}
-xreference VRAIL VREF VBN 0 reference
+xreference VRAIL VREF RAW VBN VRAIL 0 reference
 
 * REGULATOR, TRIM CODE 8
 vprobe VRAIL rail_ota 0
 xota INP VREF GATE VBN VRAIL rail_ota 0 ota
 xpass VRAIL GATE VOUT VRAIL pass
-xdivider VOUT FB 0 0 0 VRAIL 0 divider
+xdivider VOUT FB PGTAP 0 0 0 VRAIL 0 divider
 
 * LOOP BREAK
 lbreak FB INP 1e9

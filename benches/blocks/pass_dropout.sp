@@ -13,7 +13,7 @@
 vrail VRAIL 0 {vdd}
 vgate GATE 0 0.3
 xpass VRAIL GATE VOUT VRAIL pass
-xdivider VOUT FB 0 0 0 VRAIL 0 divider
+xdivider VOUT FB PGTAP 0 0 0 VRAIL 0 divider
 iload VOUT 0 10u
 
 * AVAILABLE CURRENT AT 1.20 V

@@ -9,7 +9,7 @@
 
 * REFERENCE
 vrail VRAIL 0 {vdd}
-xreference VRAIL VREF VBN 0 reference
+xreference VRAIL VREF RAW VBN VRAIL 0 reference
 
 .control
 set num_threads=1

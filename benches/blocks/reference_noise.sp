@@ -9,7 +9,7 @@
 
 * REFERENCE
 vrail VRAIL 0 {vdd} ac 1
-xreference VRAIL VREF VBN 0 reference
+xreference VRAIL VREF RAW VBN VRAIL 0 reference
 cinput VREF 0 20f
 
 .control

@@ -18,10 +18,10 @@ vsag SAG 0 pwl(0 0 10u {vdd} 200u {vdd} 210u 0.7 400u 0.7 1.4m {vdd})
 vzero ZERO 0 {vdd}
 
 * REFERENCES UNDER TEST
-xfast FAST VREF_FAST VBN_FAST 0 reference
-xslow SLOW VREF_SLOW VBN_SLOW 0 reference
-xsag SAG VREF_SAG VBN_SAG 0 reference
-xzero ZERO VREF_ZERO VBN_ZERO 0 reference
+xfast FAST VREF_FAST RAW_FAST VBN_FAST FAST 0 reference
+xslow SLOW VREF_SLOW RAW_SLOW VBN_SLOW SLOW 0 reference
+xsag SAG VREF_SAG RAW_SAG VBN_SAG SAG 0 reference
+xzero ZERO VREF_ZERO RAW_ZERO VBN_ZERO ZERO 0 reference
 
 * LOADS
 * Each VBN carries the gates of twelve bias units (eight in the OTA tail, four in the clamp sink),
@@ -55,7 +55,7 @@ cin_zero VREF_ZERO 0 20f
 * Every other node of the reference starts at zero.
 .ic v(ZERO)={vdd} v(VBN_ZERO)=0.074 v(VREF_ZERO)=0.049 v(xzero.RAW)=0.049 v(xzero.NET)={vdd-0.1}
 + v(xzero.DRAIN)=0.069 v(xzero.DIODE1)=0.022 v(xzero.DIODE3)=0.013 v(xzero.DIODE5)=0.006
-+ v(xzero.FILTER1)=0.049 v(xzero.FILTER2)=0.049 v(xzero.FILTER3)=0.049 v(xzero.FILTER4)=0.049
++ v(xzero.FILTER0)=0.049 v(xzero.FILTER1)=0.049 v(xzero.FILTER2)=0.049 v(xzero.FILTER3)=0.049 v(xzero.FILTER4)=0.049
 + v(xzero.FILTER5)=0.049 v(xzero.FILTER6)=0.049 v(xzero.FILTER7)=0.049
 
 * uic skips the operating point, so no case can begin in the running state.

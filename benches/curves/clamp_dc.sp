@@ -5,7 +5,7 @@
 * clamp's current alone.
 vrail VRAIL 0 2.0
 vprobe VRAIL clamp_rail 0
-xreference VRAIL VREF VBN 0 reference
+xreference VRAIL VREF RAW VBN VRAIL 0 reference
 xclamp clamp_rail VBN 0 clamp
 
 * The sweep runs downward so that each point starts from a running reference.

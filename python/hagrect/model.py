@@ -283,3 +283,49 @@ def watts(pav_dbm):
 def efficiency_pct(rail, current, pav_dbm):
     """DC power into the rail against the available power."""
     return 100 * rail * current / watts(pav_dbm)
+
+
+# BURSTS
+# The storage capacitor C charges while the pump's current I_p(V) exceeds the standby current, and
+# a burst lasts while the load and the running front end take more than the pump gives:
+#   t_charge = integral from V_off to V_on of C dV / (I_p(V) - I_standby)
+#   t_burst  = integral from V_off to V_on - dV of C dV / (I_load + I_active - I_p(V))
+# where dV = C_out V_out / C is the rail that each turn-on spends charging the output capacitor.
+def rail_time(capacitance, net, start, stop, steps=400):
+    """Integral of C dV / net(V) from start to stop by the midpoint rule; inf where net(V) is not positive."""
+    if not _finite(capacitance, start, stop) or capacitance <= 0 or not stop > start:
+        raise ModelError(f"no rail interval to integrate: C = {capacitance}, {start} to {stop} V")
+    width = (stop - start) / steps
+    total = 0.0
+    for k in range(steps):
+        current = net(start + (k + 0.5) * width)
+        if not _finite(current):
+            raise ModelError(f"the net current is not finite near {start + (k + 0.5) * width:.4g} V")
+        if current <= 0:
+            return math.inf
+        total += capacitance * width / current
+    return total
+
+
+def bursts(pump, capacitance, v_on, v_off, standby, active, load, output_charge):
+    """First turn-on time, charge and burst times, period and duty cycle of burst operation.
+
+    pump(V) is the pump's current into a rail at V. A pump that cannot pass the standby current
+    below V_on gives no bursts (an infinite period), and one that carries the load at V_off keeps
+    the regulator on (duty 1).
+    """
+    if not _finite(v_on, v_off, standby, active, load, output_charge) or not v_on > v_off > 0:
+        raise ModelError(f"no burst window for V_on {v_on} and V_off {v_off}")
+    if standby < 0 or active < 0 or load < 0 or output_charge < 0:
+        raise ModelError("the currents and the output charge must not be negative")
+    first = rail_time(capacitance, lambda volts: pump(volts) - standby, 1e-3, v_on)
+    charge = rail_time(capacitance, lambda volts: pump(volts) - standby, v_off, v_on)
+    top = v_on - output_charge / capacitance
+    if not top > v_off:
+        return {"first_s": first, "charge_s": charge, "burst_s": 0.0, "period_s": charge, "duty": 0.0}
+    burst = rail_time(capacitance, lambda volts: load + active - pump(volts), v_off, top)
+    if math.isinf(burst):
+        return {"first_s": first, "charge_s": 0.0, "burst_s": math.inf, "period_s": math.inf, "duty": 1.0}
+    period = charge + burst
+    return {"first_s": first, "charge_s": charge, "burst_s": burst, "period_s": period,
+            "duty": burst / period if math.isfinite(period) else 0.0}

@@ -27,7 +27,7 @@ def deck(setting, code):
     return "\n".join([
         common.head(setting, "hagrect reference noise"),
         f"vrail VRAIL 0 {common.TRIM_RAIL} ac 1",
-        "xdut " + " ".join(common.dut(code, rf="0")) + " hagrect",
+        *common.front_end(code, rf="0"),
         "xout VOUT 0 storage_cap",
         common.load_line(common.TRIM_LOAD),
         ".control",

@@ -65,9 +65,18 @@ def trim_nodes(code):
     return " ".join("VRAIL" if code >> bit & 1 else "0" for bit in (3, 2, 1, 0))
 
 
-def dut(code, rf="RF_IN", enable="VRAIL"):
+def dut(code, rf="RF_IN", enable="VRAIL", burst="0"):
     """The nodes of the front end's pins in a bench, with the trim pins tied to the rail or ground."""
-    return [rf, "VRAIL", "VOUT", enable, *trim_nodes(code).split(), "0"]
+    return [rf, "VRAIL", "VOUT", enable, burst, "PG", *trim_nodes(code).split(), "0"]
+
+
+# PG drives the tag's controller, whose input every bench stands in for with 100 fF.
+PG_LOAD = "cpg PG 0 100f"
+
+
+def front_end(code, **pins):
+    """The front end's instance and the load on PG."""
+    return ["xdut " + " ".join(dut(code, **pins)) + " hagrect", PG_LOAD]
 
 
 def head(setting, title):
@@ -127,7 +136,7 @@ def choose_trim(setting):
     """Trim code at 27 C, no mismatch, rail 1.40 V and 5 uA, from one operating point per code."""
     lines = [head(setting, "hagrect trim search"), nominal_at_trim_temperature(),
              f"vrail VRAIL 0 {TRIM_RAIL}",
-             "xdut 0 VRAIL VOUT VRAIL TRIM3 TRIM2 TRIM1 TRIM0 0 hagrect",
+             "xdut 0 VRAIL VOUT VRAIL 0 PG TRIM3 TRIM2 TRIM1 TRIM0 0 hagrect", PG_LOAD,
              *(f"vtrim{bit} TRIM{bit} 0 0" for bit in range(4)),
              load_line(TRIM_LOAD),
              ".control"]
@@ -148,7 +157,7 @@ def reference_running(volts, where):
 
 
 # RAIL EQUILIBRIUM
-def pump_curve(setting, rails, cycles=150, window=50):
+def pump_curve(setting, rails, cycles=150, window=50, name="pump_curve"):
     """Average pump current into a held rail at each of the given voltages, as (rail, current) pairs.
 
     Each rail is its own run, with the inner nodes started at their ideal stage voltages. A rail
@@ -165,7 +174,7 @@ def pump_curve(setting, rails, cycles=150, window=50):
                  f".tran {PERIOD / STEPS_PER_PERIOD:.6g} {stop:.6g}",
                  f".meas tran pump avg i(vhold) from={start:.6g} to={stop:.6g}",
                  ".end", ""]
-        found = spice.run("\n".join(lines), setting.folder, f"pump_curve{index}", ["pump"])
+        found = spice.run("\n".join(lines), setting.folder, f"{name}{index}", ["pump"])
         # The pump's current enters the held source at its positive node, so it reads positive.
         curve.append((rail, found["pump"]))
     return curve
@@ -182,7 +191,7 @@ def consumption(setting, code, low=0.6, high=2.4, step=0.02):
     table = setting.folder / "consumption.txt"
     lines = [head(setting, "hagrect consumption"),
              f"vrail VRAIL 0 {high}",
-             "xdut " + " ".join(dut(code, rf="0")) + " hagrect",
+             *front_end(code, rf="0"),
              load_line(setting.iload),
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"dc vrail {high} {low} {-step}",
@@ -198,6 +207,11 @@ def consumption(setting, code, low=0.6, high=2.4, step=0.02):
 
 def read_pairs(table):
     """The (x, y) rows of a two-column table that wrdata wrote with its vector names on the first line."""
+    return read_rows(table, 2)
+
+
+def read_rows(table, columns):
+    """The rows of a table of so many columns that wrdata wrote with its vector names on the first line."""
     if not table.exists():
         raise BenchError(f"ngspice wrote no {table}")
     rows = []
@@ -205,9 +219,9 @@ def read_pairs(table):
         if line.strip():
             words = line.split()
             try:
-                if len(words) != 2:
+                if len(words) != columns:
                     raise ValueError
-                rows.append((float(words[0]), float(words[1])))
+                rows.append(tuple(float(word) for word in words))
             except ValueError:
                 raise BenchError(f"an unread line in {table}: {line!r}") from None
     return rows
@@ -218,7 +232,7 @@ def rf_deck(setting, code, rail, title, cycles=300, window=100, saves=(), contro
     stop, start = cycles * PERIOD, (cycles - window) * PERIOD
     lines = [head(setting, title),
              f"xsource RF_IN 0 rf_match pav_dbm={setting.pav_dbm}",
-             "xdut " + " ".join(dut(code)) + " hagrect",
+             *front_end(code),
              "vrail_probe VRAIL rail_cap 0", "xrail rail_cap 0 storage_cap",
              "vout_probe VOUT out_cap 0", "xout out_cap 0 storage_cap",
              load_line(setting.iload),

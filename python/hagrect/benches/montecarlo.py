@@ -18,7 +18,7 @@ def fell_back(log):
 def deck(setting, code):
     lines = [common.head(setting, "hagrect output error under mismatch"),
              f"vrail VRAIL 0 {POINTS[0][1]}",
-             "xdut " + " ".join(common.dut(code, rf="0")) + " hagrect",
+             *common.front_end(code, rf="0"),
              # The load is a current source, so that one run can take it to zero and back.
              "iload VOUT 0 dc 0",
              ".control"]

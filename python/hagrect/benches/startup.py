@@ -14,7 +14,7 @@ def startup(setting):
     lines = [common.head(setting, "hagrect start-up"),
              f"vramp ramp 0 pwl(0 0 {RAMP:.6g} {RAIL})",
              "rramp ramp VRAIL 10",
-             "xdut " + " ".join(common.dut(code, rf="0")) + " hagrect",
+             *common.front_end(code, rf="0"),
              "vrail_probe VRAIL rail_cap 0", "xrail rail_cap 0 storage_cap",
              "vout_probe VOUT out_cap 0", "xout out_cap 0 storage_cap",
              common.load_line(setting.iload),

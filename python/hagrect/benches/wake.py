@@ -27,7 +27,7 @@ def wake(setting):
     table = setting.folder / "wake.txt"
     lines = [common.head(setting, "hagrect wake on the pump's current"),
              pump_source(curve),
-             "xdut " + " ".join(common.dut(code, rf="0", enable="EN")) + " hagrect",
+             *common.front_end(code, rf="0", enable="EN"),
              "vrail_probe VRAIL rail_cap 0", "xrail rail_cap 0 storage_cap",
              "vout_probe VOUT out_cap 0", "xout out_cap 0 storage_cap",
              common.load_line(setting.iload),

@@ -24,6 +24,8 @@ A two-stage Dickson multiplier of diode-connected nfet_01v8_lvt devices charges 
 | VRAIL | inout | unregulated rail, external 10 nF storage capacitor |
 | VOUT | output | regulated 1.20 V, external 10 nF capacitor, 0 to 10 uA |
 | EN | input | high (VRAIL) enables the regulator, low turns the OTA and the pass device off |
+| BURST | input | low (VSS) for continuous operation; high (VRAIL) runs the regulator in bursts between V_on and V_off of the rail |
+| PG | output | power-good, high (VOUT) while the regulator runs, the rail is ready and VOUT is above 97% of its trimmed value; low otherwise, also with VOUT at zero |
 | TRIM3..TRIM0 | input | static trim code, tied to VRAIL or VSS |
 | VSS | ground | also the RF return |
 
