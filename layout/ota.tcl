@@ -105,6 +105,8 @@ paint_box metal1 [expr {$right_edge - 0.5}] 1.5 $right_edge 1.95
 
 # INPUT PAIR
 # Sources drop to the tail track. A drains rise to mirror, B drains to OUT.
+# Here and in the mirror each strip takes via1 only at the end facing its track. The generator's
+# metal1 already joins the strip's contacts, and metal2 along it would only add wire capacitance.
 # INP is taken from the lower gate contacts of the A units, INN from two bars over the upper ones
 # of the B units, one bar for each B pair.
 set input_low [expr {$input_y - $input_half}]

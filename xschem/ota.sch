@@ -122,8 +122,8 @@ to 37 dB (ss_cold). Shorter lvt channels lose
 gain to DIBL when the gate sits near VRAIL.
 M3 and M4 are W = 40 um each, drawn as four
 W = 10 um units interdigitated ABBAABBA with dummies.
-W/L = 2.5 keeps the mirror's gate near the pass gate,
-because the OTA's systematic offset grows with their difference.} 1200 -680 0 0 0.25 0.25 {}
+W/L = 2.5 keeps the mirror's gate near the pass gate's
+voltage, since the systematic offset grows with the difference.} 1200 -680 0 0 0.25 0.25 {}
 T {INPUT PAIR} -200 -470 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=M1A
 W=10
