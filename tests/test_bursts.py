@@ -37,6 +37,13 @@ def test_summary_known_figures():
     assert found["v_on_v"] == pytest.approx(1.46)
     assert found["v_off_v"] == pytest.approx(1.34)
     assert found["pg_vout_min_v"] == pytest.approx(1.20)
+    assert found["pg_over_vout_v"] == pytest.approx(0.0)
+
+
+def test_pg_above_its_supply_is_read():
+    rows = record()
+    rows[12] = rows[12][:4] + (1.25,)
+    assert bursts.summary(rows)["pg_over_vout_v"] == pytest.approx(0.05)
 
 
 def test_summary_least_vout_while_good_in_either_burst():

@@ -56,7 +56,8 @@ def summary(rows):
         if later:
             complete.append((rise, later[0]))
     good = [row[2] for row in rows if high(row[4], row[2])]
-    figures = {"bursts": len(complete), "vout_max_v": max(row[2] for row in rows)}
+    figures = {"bursts": len(complete), "vout_max_v": max(row[2] for row in rows),
+               "pg_over_vout_v": max(row[4] - row[2] for row in rows)}
     if good:
         figures["pg_vout_min_v"] = min(good)
     if rises:

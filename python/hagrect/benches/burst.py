@@ -61,7 +61,8 @@ def burst(setting):
         found = bursts.summary([row[:5] for row in rows])
     except bursts.RecordError as error:
         raise common.BenchError(str(error)) from None
-    figures = {"bursts": found["bursts"], "vout_max_v": found["vout_max_v"], "trim_code": code,
+    figures = {"bursts": found["bursts"], "vout_max_v": found["vout_max_v"],
+               "pg_over_vout_v": found["pg_over_vout_v"], "trim_code": code,
                "run_s": stop}
     if "pg_vout_min_v" in found:
         figures["pg_vout_min_v"] = found["pg_vout_min_v"]

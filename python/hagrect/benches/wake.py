@@ -40,7 +40,9 @@ def wake(setting):
              "benable EN 0 v = v(VRAIL) * min(max(v(latch), 0), 1)",
 
              ".meas tran enable_s when v(latch)=0.5 rise=1",
-             ".meas tran reference_enable find v(xdut.vref) when v(latch)=0.5 rise=1",
+             # VREF's soft-start filter stays empty while EN is low, so the core's diode voltage shows
+             # whether the reference runs when EN rises.
+             ".meas tran reference_enable find v(xdut.raw) when v(latch)=0.5 rise=1",
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran {STEP:.6g} {STOP:.6g} 0 {STEP:.6g} uic",
              f"wrdata {table.name} v(VOUT)", "echo wake_done = 1",

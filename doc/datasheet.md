@@ -172,9 +172,9 @@ Each of the six blocks is drawn by a short Magic Tcl script in layout/ with the 
 | multiplier | 7346.9 um2 | four identical diodes in one orientation. D1 in a deep n-well on VSS with its p-well on VSS, D2 in one on N2, D3 and D4 in one on VRAIL, each well and D1's p-well a port (PW1, DNW1, DNW2, DNW4) tied at the top level. C1 and C3 mirrored about the RF feed. |
 | clamp | 9772.4 um2 | shunt of 30 fingers of 10 um, the stack PMOS and mirror units in one row with dummies, the sink units together, one res_high_po bank for the lead and the pull-down, six 1 pF MIM units |
 | reference | 14782 um2 | the 1 and 8 units in one row (4, 1, 4) with dummies, the PMOS mirror in one row with dummies, the six diode segments side by side, R1 in eight strips side by side, the soft-start string folded into 48 strips of one length |
-| ota | 658.4 um2 | input pair and mirror pair each interdigitated ABBA with dummies, the eight tail units together |
+| ota | 1913.6 um2 | input pair and mirror pair each of four units a side, interdigitated ABBAABBA with dummies, the eight tail units together |
 | pass | 48.6 um2 | one pfet_01v8_lvt of four fingers with its gate contacted at both ends, the EN pull-up beside it |
-| divider | 5028.4 um2 | one array of 62 strips of 70 um in one orientation, a dummy at each end, the upper and lower legs interleaved about the trim strips at the centre, the switches in a row below |
+| divider | 6113.1 um2 | one array of 61 strips of 70 um in one orientation, a dummy at each end, the upper and lower legs interleaved about the trim strips at the centre, the power-good leg's five strips beside the array, the switches in a row below |
 
 ![multiplier](layout/multiplier.png)
 ![clamp layout](layout/clamp.png)
