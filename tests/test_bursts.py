@@ -140,7 +140,7 @@ def test_bursts_constant_pump_known_period():
 
 def test_bursts_weak_and_strong_pumps():
     weak = model.bursts(lambda volts: 0.4e-6, 1e-6, 1.46, 1.34, 0.5e-6, 1.0e-6, 10e-6, 12e-9)
-    assert weak["period_s"] == math.inf and weak["duty"] == 0.0
+    assert weak["period_s"] == math.inf and weak["duty"] == 0.0 and weak["burst_s"] == 0.0
     strong = model.bursts(lambda volts: 20e-6, 1e-6, 1.46, 1.34, 0.5e-6, 1.0e-6, 10e-6, 12e-9)
     assert strong["duty"] == 1.0
     with pytest.raises(model.ModelError):

@@ -18,7 +18,7 @@ PICTURE = Path("doc/datasheet/bursts.png")
 PLOT = "doc/datasheet/plot_bursts.py"
 WAVE_POWER_DBM = -16
 # One row in this many of the burst record goes into the waveform table.
-WAVE_STRIDE = 20
+WAVE_STRIDE = 40
 
 COLUMNS = ["pav_dbm", "source", "first_on_ms", "period_ms", "burst_ms", "duty_pct", "v_on_v", "v_off_v",
            "standby_ua", "status", "reason"]

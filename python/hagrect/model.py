@@ -320,6 +320,8 @@ def bursts(pump, capacitance, v_on, v_off, standby, active, load, output_charge)
         raise ModelError("the currents and the output charge must not be negative")
     first = rail_time(capacitance, lambda volts: pump(volts) - standby, 1e-3, v_on)
     charge = rail_time(capacitance, lambda volts: pump(volts) - standby, v_off, v_on)
+    if math.isinf(first) or math.isinf(charge):
+        return {"first_s": first, "charge_s": charge, "burst_s": 0.0, "period_s": math.inf, "duty": 0.0}
     top = v_on - output_charge / capacitance
     if not top > v_off:
         return {"first_s": first, "charge_s": charge, "burst_s": 0.0, "period_s": charge, "duty": 0.0}
