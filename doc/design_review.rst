@@ -5,9 +5,11 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 concrete cases through the plan by hand from the kit's model parameters and simulated nothing.
 A second set of cases came later from another reading of the plan and the specification. This
 table keeps each finding, its fix, and the test or run that covers it. The last column says
-whether that test has run and gives its result. "The full run" is the run of .ci/run in a
-fresh clone whose figures the README lists (commit 703541b). In it all six blocks were simulated
-from their extracted layouts and only the wells leaf from its schematic. Block decks are run by
+whether that test has run and gives its result. In rows R1 to U3 "the full run" is the run of
+.ci/run in a fresh clone at commit 703541b. In it all six blocks were simulated from their
+extracted layouts and only the wells leaf from its schematic. Rows V1 to V6 cite "the burst run",
+the run of .ci/run in a fresh clone at commit 398b3f6 whose figures the README lists, with the
+monitor and the wells leaf from their schematics and the six other blocks extracted. Block decks are run by
 `make blocks`, at another corner by hand with the deck's corner lines changed.
 
 .. list-table::
@@ -251,6 +253,79 @@ from their extracted layouts and only the wells leaf from its schematic. Block d
        a cycle forward against 12.0 fC pumped. The kit's PNP has alpha 0.72 to 0.84 at that
        density and ten times it, so at most 0.24% of the pump's current is lost, about 0.01 dB.
        No change.
+
+   * - V1
+     - VREF and VBN sag at low rails, so both comparators read a low rail as high. At tt, -16 dBm
+       and 10 uA from an empty 1 uF rail, VREF is 0.269 V at 0.676 V of rail, a tap of 0.472 of the
+       rail already reads above V_on, and the loop holds VOUT at 0.486 V with PG high. The same
+       happens in continuous mode at -18 dBm with no load, and when RF goes away in burst mode.
+     - serious
+     - A rail-ready detector in the monitor uses neither VREF nor VBN. It compares the current of
+       two stacked pfet diodes with that of a pfet and three nfet diodes, and trips above the rail
+       where the reference has settled and below V_off. Below it the rail comparator, the burst term
+       of ENABLE and PG are held low.
+     - enable_below_ready in both modes at every corner, on a rail swept from zero to 1.7 V and
+       back; burst_count and burst_pg_vout_min from an empty rail at -16 dBm
+     - Run. enable_below_ready is 0 at every corner in both modes in the burst run, with READY
+       rising at 1.157 to 1.248 V and falling at 1.102 to 1.247 V over every corner and sample. In
+       continuous mode ENABLE is EN by design, so only PG is counted there. The burst bench starts
+       from an empty rail and its first turn-on is at V_on (1.449 V, 396 ms after the start at -16
+       dBm, tt).
+   * - V2
+     - A fixed ceiling of 1.45 V on V_on cannot hold across VREF's spread of 0.640 V (ff) to 0.685 V
+       (ss) together with V_off of at least 1.27 V.
+     - serious
+     - V_on's ceiling is the clamp's current there, at most 0.35 uA. A stack of 24 identical
+       pfet_01v8_lvt diodes, each in its own n-well, is tapped at 11 and 12 and compared with the
+       reference's diode voltage before the soft-start filter. The comparator's output selects the
+       tap.
+     - burst_v_off, burst_clamp_at_v_on and burst_hysteresis, every corner with 8 mismatch samples
+     - Run. In the burst run V_off is at least 1.293 V (ff_hot), the clamp takes at most 0.317 uA
+       (ff_hot) at V_on and the hysteresis is at least 113.9 mV (ff_hot). The planted fault that
+       reverses the tap switches is caught by burst_hysteresis.
+   * - V3
+     - The power-good threshold sits at the band edge and moves with the trim code: a fixed tap
+       moves it from 96.2% (code 0) to 93.7% (code 15) of the trimmed VOUT.
+     - serious
+     - The divider's power-good leg between PGTAP and FB is a scaled copy of the lower leg, its trim
+       copies switched by the same bits, so PGTAP equals VREF at 97.0% of the trimmed VOUT to within
+       0.04% at every code and corner. The row is taken against the sample's own VOUT.
+     - pg_threshold at every corner, codes 0 and 15 and the chosen code, 8 samples;
+       burst_pg_vout_min
+     - Run. The share lies between 97.21 and 97.90% of the sample's own VOUT at every corner and
+       code, except ss_cold with code 15 (97.71 to 98.41%), where the row stands open: code 15 asks
+       for 1.39 V from the row's 1.40 V rail, which the pass device cannot give at 0 C. The OTA's
+       offset was cut to a third for this row (note on the power-good threshold). The least VOUT
+       while PG is high in the burst bench is 1.187 V (tt).
+   * - V4
+     - A rail crossing V_on at 3 mV per ms leaves a plain inverter on the comparator's output at its
+       switching point for milliseconds, and its shoot-through of about 15 uA stalls the rail below
+       V_on.
+     - moderate
+     - Every gate whose input moves in burst mode is current-starved from VBN on both sides, and the
+       rail comparator's edges are regenerative through the tap switch. The monitor's current is
+       budgeted at its largest over the sweep.
+     - monitor_current over the sweep through both thresholds, every corner; standby_current
+     - Run. The monitor takes at most 114.1 nA in the row's runs (ff_hot) and 124.1 nA over the 8
+       samples over the sweep. The standby current in burst mode at tt and 1.35 V is 0.220 uA.
+   * - V5
+     - A burst turn-on with VREF already settled skips the soft start, and VOUT overshoots by about
+       20 mV at ff_hot with no load.
+     - moderate
+     - The reference empties its soft-start capacitor while ENABLE is low. A transmission gate opens
+       between its diode and the filter, and an nfet shorts VREF. The comparators take the diode's
+       voltage, RAW, before the filter.
+     - burst_vout_max
+     - Run. The largest VOUT over every burst is 1.212 V (ff_hot, -14 dBm). Block deck
+       reference_enable: VREF falls below 10 mV within 0.33 us of ENABLE falling, and RAW moves by
+       less than 0.003%.
+   * - V6
+     - PG at VRAIL overdrives the tag's controller, which runs from VOUT.
+     - moderate
+     - PG's output stage runs from VOUT, and its pull-up is starved from a pfet diode on VOUT.
+     - PG's level against VOUT in the burst bench
+     - Run. PG stays within 11 mV of VOUT at its highest over the burst bench's runs at -16 and -14
+       dBm (`make bursts` at commit 34d7a1b, tt).
 
 The same review raised three more items.
 

@@ -40,31 +40,49 @@ Below the continuous sensitivity the pump still charges the rail, only more slow
 
 The datasheet (doc/datasheet.md) gives the electrical characteristics, typical curves, trim table and layout for an integrator.
 
-Every figure below comes from one full run of .ci/run in a fresh clone with an empty HOME, at commit 703541b. In that run every configuration simulated all six blocks (multiplier, clamp, reference, OTA, pass device and divider) from their extracted layouts (Magic, capacitance only), and only the wells leaf from its schematic. The Netlist column says which blocks each row's bench holds. Each cell gives the worst value at that corner over the row's conditions and mismatch samples. The chain, sensitivity, stress, startup and wake figures are printed by the project's own command benches. A second full run at commit fe73cfd, after the drawn blocks' configurations took their corners from one included file, gave the same values.csv for every configuration in 1576 s.
+Every figure below comes from one full run of .ci/run in a fresh clone with an empty HOME, at commit 398b3f6. In that run every configuration simulated the six drawn blocks (multiplier, clamp, reference, OTA, pass device and divider) from their extracted layouts (Magic, capacitance only), and the wells leaf and the monitor from their schematics. The Netlist column says which blocks each row's bench holds. Each cell gives the worst value at that corner over the row's conditions and mismatch samples. The chain, sensitivity, stress, startup, wake, pg_threshold, burst_sensitivity and burst figures are printed by the project's own command benches.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_typical, output error at 0 dBm and 5 uA | at most 5% | 0.20% | not run | not run | all six extracted | met |
-| function, the same at every corner | at most 5% | 0.20% | 0.02% | 1.05% | all six extracted | met |
-| vout_error, -8 and +10 dBm, 0 and 10 uA, 8 mismatch samples | at most 5% | 1.79% | 1.53% | 2.50% | all six extracted | met |
-| regulation, least available power for 1.35 V at 10 uA | at most -8 dBm | -12.25 dBm | -12.0 dBm | -12.5 dBm | all six extracted | met |
-| stress, largest terminal-pair voltage at +10 dBm | at most 1.95 V | 1.727 V | 1.786 V | 1.652 V | all six extracted | met |
+| function_typical, output error at 0 dBm and 5 uA | at most 5% | 0.53% | not run | not run | six extracted, monitor | met |
+| function, the same at every corner | at most 5% | 0.53% | 0.17% | 0.57% | six extracted, monitor | met |
+| vout_error, -8 and +10 dBm, 0 and 10 uA, 8 mismatch samples | at most 5% | 1.15% | 1.12% | 2.02% | six extracted, monitor | met |
+| regulation, least available power for 1.35 V at 10 uA | at most -8 dBm | -12.25 dBm | -12.0 dBm | -12.5 dBm | six extracted, monitor | met |
+| stress, largest terminal-pair voltage at +10 dBm | at most 1.95 V | 1.725 V | 1.784 V | 1.649 V | six extracted, monitor | met |
 | efficiency, pump at -8 dBm into 1.40 V | at least 12% | 27.5% | 26.2% | 28.9% | multiplier extracted | met |
-| quiescent current at 1.40 V | at most 2 uA | 0.93 uA | not run | not run | all six extracted | met |
-| phase_margin, regulator, 0 and 10 uA, 1.35 and 1.95 V | at least 50 deg | 70.3 deg | 68.2 deg | 73.7 deg | reference, OTA, pass device, divider extracted | met |
-| startup, 10 us ramp to 1.5 V, 0 and 10 uA | at most 200 us | 80.0 us | 97.9 us | 58.3 us | all six extracted | met |
-| model_agreement, model against transistors on sensitivity | at most 1.5 dB | 0.31 dB | 0.33 dB | 0.17 dB | all six extracted | met |
+| quiescent current at 1.40 V | at most 2 uA | 0.92 uA | not run | not run | six extracted, monitor | met |
+| phase_margin, regulator, 0 and 10 uA, 1.35 and 1.95 V | at least 50 deg | 66.5 deg | 62.4 deg | 70.3 deg | reference, OTA, pass device, divider extracted | met |
+| startup, 10 us ramp to 1.5 V, 0 and 10 uA | at most 200 us | 84.2 us | 101.9 us | 60.9 us | six extracted, monitor | met |
+| model_agreement, model against transistors on sensitivity | at most 1.5 dB | 0.30 dB | 0.32 dB | 0.15 dB | six extracted, monitor | met |
 | efficiency_stretch | at least 20% | 27.5% | not run | not run | multiplier extracted | met (stretch) |
-| sensitivity_stretch | at most -12 dBm | -12.25 dBm | not run | not run | all six extracted | met (stretch) |
+| sensitivity_stretch | at most -12 dBm | -12.25 dBm | not run | not run | six extracted, monitor | met (stretch) |
 | clamp_phase_margin, 3 mA pump current | at least 50 deg | 61.7 deg | 59.1 deg | 64.1 deg | clamp, reference extracted | met |
 | clamp_phase_margin_light, eleven currents from 10 uA to 2 mA | at least 50 deg | 61.2 deg | 60.0 deg | 62.2 deg | clamp, reference extracted | met |
 | clamp_step, peak rail for a 3 mA step | at most 1.95 V | 1.790 V | 1.871 V | 1.678 V | clamp, reference extracted | met |
-| substrate_forward, largest forward bias of a substrate diffusion at +10 dBm | at most 0.3 V | 0.0015 V | 0.0016 V | 0.0019 V | all six extracted | met |
-| wake, EN at 1.40 V on the pump's current at -8 dBm | at most 1 ms | 0.370 ms | 0.397 ms | 0.346 ms | all six extracted | met |
+| substrate_forward, largest forward bias of a substrate diffusion at +10 dBm | at most 0.3 V | 0.0043 V | 0.0059 V | 0.0050 V | six extracted, monitor | met |
+| wake, EN at 1.40 V on the pump's current at -8 dBm | at most 1 ms | 0.374 ms | 0.405 ms | 0.352 ms | six extracted, monitor | met |
+| burst_v_off, rail where the regulator turns off in burst mode, 8 samples | at least 1.27 V | 1.318 V | 1.360 V | 1.293 V | six extracted, monitor | met |
+| burst_clamp_at_v_on, clamp current where it turns on, 8 samples | at most 0.35 uA | 0.122 uA | 0.069 uA | 0.317 uA | six extracted, monitor | met |
+| burst_hysteresis, V_on - V_off, 8 samples | at least 60 mV | 115.8 mV | 120.5 mV | 113.9 mV | six extracted, monitor | met |
+| enable_below_ready, sweep points below READY's trip with ENABLE or PG high, both modes | 0 | 0 | 0 | 0 | six extracted, monitor | met |
+| monitor_current, the monitor's largest current over the sweep | at most 150 nA | 60.2 nA | 49.3 nA | 114.1 nA | six extracted, monitor | met |
+| pg_threshold, PG's rise against the sample's regulated VOUT, codes 0, 15 and chosen, 8 samples | 96 to 98% | 97.21 to 97.90% | 97.22 to 98.41% | 97.22 to 97.85% | six extracted, monitor | open at ss_cold, code 15 |
+| standby_current, burst mode, regulator off, 1.35 V rail | at most 0.5 uA | 0.220 uA | not run | not run | six extracted, monitor | met |
+| burst_sensitivity, pump's current at V_on above the standby and clamp current | at most -14 dBm | -17.22 dBm | -16.56 dBm | -17.44 dBm | six extracted, monitor | met |
+| burst_sensitivity_typical | at most -15 dBm | -17.22 dBm | not run | not run | six extracted, monitor | met |
+| burst_sensitivity_stretch | at most -16 dBm | -17.22 dBm | not run | not run | six extracted, monitor | met (stretch) |
+| burst_vout_max, largest VOUT over the burst run at -14 dBm | at most 1.26 V | 1.198 V | 1.202 V | 1.212 V | six extracted, monitor | met |
+| burst_vout_max_typical, the same at -16 dBm | at most 1.26 V | 1.198 V | not run | not run | six extracted, monitor | met |
+| burst_pg_vout_min, least VOUT while PG is high at -14 dBm | at least 1.14 V | 1.187 V | 1.192 V | 1.198 V | six extracted, monitor | met |
+| burst_pg_vout_min_typical, the same at -16 dBm | at least 1.14 V | 1.187 V | not run | not run | six extracted, monitor | met |
+| burst_count, completed bursts at -14 dBm | at least 2 | 4 | 3 | 4 | six extracted, monitor | met |
+| burst_count_typical, the same at -16 dBm | at least 2 | 5 | not run | not run | six extracted, monitor | met |
 
-The last five rows are the project's own. signoff's own table labels a row "met on the schematic" wherever its bench holds the wells leaf. The loop deck now holds the drawn reference, OTA, pass device and divider, and its least margin of 68.2 degrees stands against 69.5 degrees on their schematics (CI run at commit 0402f56). The model's sensitivity is -12.56, -12.33 and -12.67 dBm at tt, ss_cold and ff_hot, below the transistors' at every corner. The same bench prints the reference's noise at VOUT as an estimate from .noise, 165, 149 and 191 uV rms from 10 Hz to 100 kHz.
+The rows from clamp_phase_margin on are the project's own. signoff's own table labels a row "met on the schematic" wherever its bench holds the wells leaf or the monitor. The loop deck holds the drawn reference, OTA, pass device and divider. Its least margin fell from 68.2 to 62.4 degrees when the OTA's input pair and mirror grew to cut its offset (note on the OTA's layout). The model's sensitivity is -12.55, -12.32 and -12.65 dBm at tt, ss_cold and ff_hot, below the transistors' at every corner. The same bench prints the reference's noise at VOUT as an estimate from .noise, 164, 148 and 188 uV rms from 10 Hz to 100 kHz.
 
-Both planted circuit faults are caught in the same run. The reference diode drawn with segments four times too short, in its schematic and its layout, lowers VREF to 0.551 V at tt and fails function_typical (VOUT 1.123 V at trim code 15, 6.39%). The first hold capacitor drawn on N1 instead of N2 fails efficiency at every corner (-0.005% at tt), and moves the model's coupling share from 0.957 to 0.722 (see the note on the model's fault). The verdict of signoff/hagrect.toml is SIGNOFF PASS, and signoff/pending was empty.
+pg_threshold is open at ss_cold with trim code 15 alone, where 5 of 8 samples lie above 98%. Code 15 asks for 1.39 V from the row's 1.40 V rail, which the pass device cannot give at 0 C, so the share is taken against an output in dropout. signoff/pending holds the row with its best figure, and the note on the power-good threshold records three attempts. The burst figures at -14 dBm come from the pump's measured current at that corner fed into a 1 uF storage capacitor from empty (the burst bench), and the burst model's period lies within 1% of the bench's at tt and ff_hot and 14% above it at ss_cold, where the rail stack makes V_on late on a moving rail.
+
+All three planted faults are caught in the same run. The reference diode drawn with segments four times too short fails function_typical (7.13% at tt). The first hold capacitor drawn on N1 instead of N2 fails efficiency at every corner (-0.005% at tt), and moves the model's coupling share from 0.957 to 0.722 (see the note on the model's fault). The rail comparator's tap switches wired the wrong way round fail burst_hysteresis at every corner and sample (at most 0.4 mV): the comparator oscillates about tap 12, and the sweep deck stops at the first fall of ENABLE. The verdict of signoff/hagrect.toml is SIGNOFF OPEN, with layout_monitor and the pg_threshold row in signoff/pending.
 
 ### Passives crossing
 
@@ -72,7 +90,7 @@ signoff/crossing.toml holds the same blocks and benches at a corner of its own, 
 
 | Row | Limit | ss_cold_low_passives | Netlist |
 |---|---|---|---|
-| stress_low_passives, largest terminal-pair voltage at +10 dBm | at most 1.95 V | 1.843 V | all six extracted |
+| stress_low_passives, largest terminal-pair voltage at +10 dBm | at most 1.95 V | 1.840 V | six extracted, monitor |
 | clamp_step_low_passives, peak rail for a 3 mA step | at most 1.95 V | 1.913 V | clamp, reference extracted |
 
 ### Drawn blocks
@@ -94,14 +112,16 @@ The external L-match is 111.3 nH (series resistance for Q = 40) and 115.9 fF. It
 
 | Budget | Limit | Measured |
 |---|---|---|
-| one 300-cycle RF run with all six blocks extracted (chain at tt, -8 dBm, 10 uA, mismatch sample 8, in the CI run) | 40 s | 17.3 s |
-| one chain run (`signoff sim signoff/hagrect.toml chain --corner tt --samples 0 --at pav_dbm=-8 --at iload=10e-6`, on an idle machine, at commit 8e98c37) | 70 s | 45.7 s |
-| the sensitivity bench at one corner, model and noise estimate included, in the CI run | 6 min | 123 to 133 s |
-| CI wall time of .ci/run on 8 cores | 30 min | 1321 s |
-| signoff/hagrect.toml and signoff/crossing.toml in that run | | 1008 s and 278 s |
-| each analog configuration in that run | 2 min | 3 to 7 s |
+| one 300-cycle RF run, six blocks extracted and the monitor (chain at tt, -8 dBm, 10 uA, mismatch sample 8, in the CI run at a58013a) | 40 s | 43.2 and 44.2 s |
+| the sensitivity bench at one corner, model and noise estimate included, same run | 6 min | 254 to 269 s |
+| the burst bench at one corner, same run | 5 min | 64 to 108 s |
+| the monitor's sweep deck, one run, same run | | 16 to 32 s |
+| CI wall time of .ci/run on 8 cores, at a58013a on an idle machine | 30 min | 2409 s, unmet |
+| the same at 398b3f6, with `make bursts` on two more cores for part of it | 30 min | 2443 s, unmet |
+| signoff/hagrect.toml and signoff/crossing.toml in the run at a58013a, side by side | | 2370 s and 801 s |
+| each analog configuration in the run at a58013a | 2 min | 4 to 8 s |
 
-In the CI run 3 of 99 chain runs needed one RF run, 73 needed two, 22 needed three and 1 needed four.
+In that run 16 of 99 chain runs needed one RF run, 52 needed two, 29 needed three and 2 needed four. The run at a58013a differs from the one at 398b3f6 only in the wake bench, which failed there because it checked VREF while the soft-start filter was still empty at EN's rise, and in one printed figure of the burst bench. CI misses its 30 minutes. Every RF run of the whole front end takes about twice as long as before the monitor was added (17.3 s in the run at 703541b), and the 99 chain runs of function and vout_error take about 26 minutes of the run's wall time on 8 cores. The crossing now runs beside signoff/hagrect.toml. We did not shorten the chain's, the sensitivity bench's or the stress bench's searches in this step.
 
 ## How the RF benches work
 
@@ -109,7 +129,7 @@ The chain bench chooses the trim code at 27 C, with no mismatch, a 1.40 V rail a
 
 300 cycles cannot show the regulator moving. The output capacitor holds VOUT for microseconds, so every RF run reads steady at VOUT because it starts from the regulator's own operating point. The accuracy therefore comes from that operating point, and the RF run adds only the ripple and the rail's current balance. Start-up, wake and the loop's phase margin are judged by their own benches.
 
-The sensitivity and stress benches start from the same kind of operating point. The quiescent and loop decks are plain decks and cannot run the trim search, so they take trim code 8, the middle of the range, and the table above gives their figures at that code. A deck run with `--at code=N` takes another code. At the codes that the chain chooses at 0 dBm and 5 uA (9 at tt, 7 at ss_cold, 11 at ff_hot), the quiescent current is 0.939 uA (`signoff sim signoff/hagrect.toml quiescent --corner tt --at code=9`, all six blocks extracted, at commit 703541b). The least phase margins over code 8 and the chosen code are 70.3, 68.0 and 73.7 degrees (`signoff sim signoff/hagrect.toml loop --corner CORNER --at code=8,N`, reference, OTA, pass device and divider extracted, at the same commit).
+The sensitivity and stress benches start from the same kind of operating point. The quiescent and loop decks are plain decks and cannot run the trim search, so they take trim code 8, the middle of the range, and the table above gives their figures at that code. A deck run with `--at code=N` takes another code. At the codes that the chain chooses at 0 dBm and 5 uA (9 at tt, 7 at ss_cold, 11 at ff_hot), the quiescent current is 0.932 uA (`signoff sim signoff/hagrect.toml quiescent --corner tt --at code=9`, six blocks extracted and the monitor from its schematic, at commit 34d7a1b). The least phase margins over code 8 and the chosen code are 66.5, 62.0 and 70.3 degrees (`signoff sim signoff/hagrect.toml loop --corner CORNER --at code=8,N`, reference, OTA, pass device and divider extracted, at the same commit).
 
 ## How the burst benches work
 

@@ -91,7 +91,7 @@ A rail crossing V_on at 3 mV a millisecond leaves any gate driven by COMP or REA
 
 ## Results
 
-monitor_sweep (benches/monitor_sweep.sp) wires the leaves as spice/hagrect.spice does, with ammeters on the clamp's and the monitor's supply pins, no RF, EN on the rail, trim code 8, 120 kOhm on VOUT and 100 fF on PG. The rail runs from zero to 1.7 V and back at 0.05 V/s. At ss_cold, where the stack is slowest, V_on and V_off at that rate lie within 1.2 mV of their values at 0.01 V/s (a deck of the monitor and the reference alone, at 0.01, 0.05 and 0.1 V/s).
+monitor_sweep (benches/monitor_sweep.sp) wires the leaves as spice/hagrect.spice does, with ammeters on the clamp's and the monitor's supply pins, no RF, EN on the rail, trim code 8, 120 kOhm on VOUT and 100 fF on PG. The rail runs from zero to 1.7 V and back, at 0.05 V/s between 0.9 and 1.7 V and at 0.45 V/s below. The runs below swept the whole range at 0.05 V/s, and the faster sweep below 0.9 V left every figure within 1 mV at ss_cold and ff_hot (`signoff sim signoff/hagrect.toml monitor_sweep --corner ss_cold,ff_hot --at burst=1,0`). At ss_cold, where the stack is slowest, V_on and V_off at that rate lie within 1.2 mV of their values at 0.01 V/s (a deck of the monitor and the reference alone, at 0.01, 0.05 and 0.1 V/s).
 
 Runs: `signoff sim signoff/hagrect.toml monitor_sweep --corner tt,ss_cold,ff_hot --at burst=1 --samples 8 -j 2 --out build/monitor/final_burst` and the same with `--at burst=0`, out build/monitor/final_cont. The reference and divider were their schematics in build/xschem at the time of the run, with the ports RAW, ENABLE and PGTAP. Each cell gives the run without mismatch, then the worst of 8 mismatch samples towards the limit (the range where there is no limit).
 
@@ -110,7 +110,8 @@ Runs: `signoff sim signoff/hagrect.toml monitor_sweep --corner tt,ss_cold,ff_hot
 
 - In continuous mode ENABLE equals EN by design, so only PG counts there, and the deck prints no threshold.
 - At ff_hot the stack alone takes 44 nA at 1.7 V.
-- One run takes 28.4 s (tt), 31.6 s (ss_cold) and 35.2 s (ff_hot) of CPU, ngspice alone on one thread in the run folders of final_burst.
+- One run took 28.4 s (tt), 31.6 s (ss_cold) and 35.2 s (ff_hot) of CPU, ngspice alone on one thread in the run folders of final_burst. With the faster sweep below 0.9 V a run takes 16 to 32 s in CI.
+- A bench latch in the deck stops the sweep where ENABLE falls while the rail still rises, so a comparator that oscillates about its tap ends its run there (note on the burst benches).
 
 ### PG threshold
 
