@@ -68,7 +68,8 @@ def summary(rows):
         figures["burst_s"] = complete[0][1][0] - complete[0][0][0]
     if len(rises) > 1:
         figures["period_s"] = rises[1][0] - rises[0][0]
-        figures["duty"] = figures["burst_s"] / figures["period_s"] if complete else float("nan")
+        # ENABLE's edges alternate, so a second rise follows a completed burst.
+        figures["duty"] = figures["burst_s"] / figures["period_s"]
     return figures
 
 

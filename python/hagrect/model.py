@@ -329,5 +329,4 @@ def bursts(pump, capacitance, v_on, v_off, standby, active, load, output_charge)
     if math.isinf(burst):
         return {"first_s": first, "charge_s": 0.0, "burst_s": math.inf, "period_s": math.inf, "duty": 1.0}
     period = charge + burst
-    return {"first_s": first, "charge_s": charge, "burst_s": burst, "period_s": period,
-            "duty": burst / period if math.isfinite(period) else 0.0}
+    return {"first_s": first, "charge_s": charge, "burst_s": burst, "period_s": period, "duty": burst / period}

@@ -19,24 +19,38 @@ def controller_load():
     return (f"bload VOUT 0 i = {LOAD:g} * 0.5 * (1 + tanh((v(PG) - max(0.5 * v(VOUT), {bursts.FLOOR:g})) / 0.02))")
 
 
+def pump_at(curve, volts):
+    """The pump's measured current into a rail at volts, never negative."""
+    return max(search.interpolate(curve, volts), 0.0)
+
+
+def predicted(curve, table, v_on, v_off, standby):
+    """The burst model on the pump's curve, with the running front end's current at V_off taken from
+    the consumption table at a 10 uA load."""
+    try:
+        return model.bursts(lambda volts: pump_at(curve, volts), STORAGE, v_on, v_off, standby,
+                            search.interpolate(table, v_off) - LOAD, LOAD, OUTPUT_CHARGE)
+    except model.ModelError as error:
+        raise common.BenchError(f"model: {error}") from None
+
+
+def model_figures(found):
+    """The model's times in ms and duty cycle in %, leaving out an infinite time, which the duty
+    cycle already explains."""
+    figures = {"model_first_on_ms": 1e3 * found["first_s"], "model_charge_ms": 1e3 * found["charge_s"],
+               "model_burst_ms": 1e3 * found["burst_s"], "model_period_ms": 1e3 * found["period_s"],
+               "model_duty_pct": 100 * found["duty"]}
+    return {name: value for name, value in figures.items() if math.isfinite(value)}
+
+
 def burst(setting):
     setting.iload = LOAD
     code = common.choose_trim(setting)
     curve = common.pump_curve(setting, RAILS)
     table = common.consumption(setting, code, low=0.9, high=2.0)
 
-    def pump(volts):
-        return max(search.interpolate(curve, volts), 0.0)
-
-    def running(volts):
-        return search.interpolate(table, volts) - LOAD
-
     # RUN LENGTH
-    try:
-        planned = model.bursts(pump, STORAGE, PLANNED_ON, PLANNED_OFF, PLANNED_STANDBY,
-                               running(PLANNED_OFF), LOAD, OUTPUT_CHARGE)
-    except model.ModelError as error:
-        raise common.BenchError(f"model: {error}") from None
+    planned = predicted(curve, table, PLANNED_ON, PLANNED_OFF, PLANNED_STANDBY)
     stop = min(LONGEST, planned["first_s"] + 2.5 * planned["period_s"])
     if not math.isfinite(stop):
         stop = LONGEST
@@ -73,7 +87,7 @@ def burst(setting):
 
     # STANDBY BEFORE THE FIRST TURN-ON
     # The front end takes what the pump gives less what charges the storage capacitor.
-    window = [pump(rail) - into_storage for time, rail, _, _, _, into_storage in rows
+    window = [pump_at(curve, rail) - into_storage for time, rail, _, _, _, into_storage in rows
               if time < found["first_on_s"] and found["v_on_v"] - STANDBY_WINDOW <= rail]
     if not window:
         raise common.BenchError("no record lies just below the first turn-on")
@@ -81,13 +95,7 @@ def burst(setting):
     figures["standby_ua"] = 1e6 * standby
 
     # MODEL
-    try:
-        predicted = model.bursts(pump, STORAGE, found["v_on_v"], found["v_off_v"], standby,
-                                 running(found["v_off_v"]), LOAD, OUTPUT_CHARGE)
-    except model.ModelError as error:
-        raise common.BenchError(f"model: {error}") from None
-    figures.update({"model_first_on_ms": 1e3 * predicted["first_s"], "model_burst_ms": 1e3 * predicted["burst_s"],
-                    "model_period_ms": 1e3 * predicted["period_s"], "model_duty_pct": 100 * predicted["duty"]})
+    figures.update(model_figures(predicted(curve, table, found["v_on_v"], found["v_off_v"], standby)))
     if "period_s" in found:
         figures.update({"period_ms": 1e3 * found["period_s"], "duty_pct": 100 * found["duty"]})
     return figures

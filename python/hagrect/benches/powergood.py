@@ -1,6 +1,6 @@
 import os
 
-from .. import spice
+from .. import bursts, spice
 from . import common
 
 RAIL = 1.40
@@ -38,7 +38,7 @@ def deck(setting, code):
         # The forcing source is parked behind a teraohm while the loop finds its own VOUT.
         "vforce force 0 dc 0",
         "rforce force VOUT 1e12",
-        "bpg_level level 0 v = v(PG) - max(0.5 * v(VOUT), 0.3)",
+        f"bpg_level level 0 v = v(PG) - max(0.5 * v(VOUT), {bursts.FLOOR:g})",
         ".control",
         "op",
         "let regulated = v(VOUT)",

@@ -3,7 +3,8 @@ from . import common
 
 LOW, HIGH = 1.25, 1.75
 # The rail first rises to LOW in 1 ms so that the reference runs, then sweeps to HIGH and back at
-# 0.1 V/s, as the monitor's sweep deck does. The rail stack lags a faster rail at ss_cold.
+# 0.1 V/s. The rail stack lags a faster rail at ss_cold, and at this rate V_on and V_off lie within
+# 1 mV of the monitor's sweep deck at 0.05 V/s.
 SETTLE, SWEEP = 1e-3, 5.0
 STEP = 2e-3
 

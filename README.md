@@ -135,7 +135,7 @@ The sensitivity and stress benches start from the same kind of operating point. 
 
 The monitor_sweep deck wires the leaves as the top level does, with zero-volt ammeters on the clamp's and the monitor's supply pins. It holds no RF, a 10 uA load and trim code 8. The rail rises from zero to 1.7 V and falls back, at 0.05 V/s between 0.9 and 1.7 V, where every threshold lies. It prints V_on and V_off where ENABLE rises and first falls, the clamp's current at V_on, the rails where the rail-ready output READY rises and falls, the monitor's largest current, and the count of points below READY's trip at which ENABLE (in burst mode) or PG is high. In continuous mode ENABLE equals EN by design, so only PG is counted there. A bench latch stops the run where ENABLE falls while the rail still rises, so a comparator that oscillates about its tap ends the run at once and reads no hysteresis. The sweep is also stopped after twice its usual 9200 time points.
 
-The pg_threshold bench finds the regulated VOUT of the mismatch sample at a 1.40 V rail and 5 uA, then forces VOUT from 92% to 101% of it in 90 ms through a bench source and reads VOUT where PG rises. A code of -1 in the row stands for the code that the trim search chooses at the corner. The burst_sensitivity bench finds V_on and the rail current just below it on the same slow sweep in burst mode, and bisects the available power at which the pump's current into a rail held at V_on exceeds that current. The burst bench feeds a 1 uF storage capacitor (0.1 Ohm ESR, 0.5 nH ESL) from empty with the pump's measured current against the rail at that corner and power, as the wake bench does, and draws 10 uA from VOUT while PG is high, standing for the tag's controller. It runs until about half a period after the second burst should have ended, and prints the count of completed bursts, the largest VOUT, the least VOUT while PG is high, the thresholds, the period, and the burst model's period beside it.
+The pg_threshold bench finds the regulated VOUT of the mismatch sample at a 1.40 V rail and 5 uA, then forces VOUT from 92% to 101% of it in 90 ms through a bench source and reads VOUT where PG rises. A code of -1 in the row stands for the code that the trim search chooses at the corner. The burst_sensitivity bench finds V_on and the rail current just below it on a sweep of its own in burst mode, from 1.25 to 1.75 V and back at 0.1 V/s, and bisects the available power at which the pump's current into a rail held at V_on exceeds that current. The burst bench feeds a 1 uF storage capacitor (0.1 Ohm ESR, 0.5 nH ESL) from empty with the pump's measured current against the rail at that corner and power, as the wake bench does, and draws 10 uA from VOUT while PG is high, standing for the tag's controller. It runs until about half a period after the second burst should have ended, and prints the count of completed bursts, the largest VOUT, the least VOUT while PG is high, the thresholds, the period, and the burst model's period beside it.
 
 ## The model
 
