@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlist layout pictures blocks sim crossings montecarlo sweeps curves bursts test pytest signoff clean
+.PHONY: all netlist layout pictures blocks sim crossings montecarlo sweeps curves fades bursts test pytest signoff clean
 
 all: netlist layout
 
@@ -169,6 +169,15 @@ sweeps: netlist layout
 # noise and the output against load, each a CSV and a PNG in doc/datasheet/.
 curves: netlist layout
 	PYTHONPATH=python $(PYTHON) benches/curves/run.py
+
+# FADES
+# Outside CI. RF lost for 5 ms and back at +10 dBm available with a 10 uA load, the pump standing
+# as its measured current against the rail, at each corner, into build/fades/fades.txt.
+fades: netlist layout
+	@mkdir -p build/fades; status=0; \
+	signoff sim -j 3 signoff/hagrect.toml fade --corner tt,ss_cold,ff_hot --at pav_dbm=10 --at iload=10e-6 \
+	  --out build/fades/runs > build/fades/fades.txt 2>&1 || status=1; \
+	cat build/fades/fades.txt; exit $$status
 
 # BURSTS
 # Outside CI. The burst model's period and duty cycle against available power at tt, the burst

@@ -12,9 +12,11 @@ source [file join [file dirname [info script]] drawing.tcl]
 set unit [generate sky130_fd_pr__nfet_01v8 {w 2 l 2 nf 1 viagb 100}]
 set cascode [generate sky130_fd_pr__nfet_01v8_lvt {w 4 l 1 nf 4 viagb 100}]
 set segment [generate sky130_fd_pr__nfet_01v8_lvt {w 0.5 l 8 nf 1 viagb 100}]
-set kick [generate sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 1 viagb 100}]
+set kick [generate sky130_fd_pr__nfet_01v8_lvt {w 0.42 l 1 nf 1 viagb 100}]
+set switch [generate sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 1 viagb 100}]
+set kicker [generate sky130_fd_pr__cap_mim_m3_1 {w 20 l 5 nx 1 ny 1}]
 set mirror [generate sky130_fd_pr__pfet_01v8 {w 5 l 20 nf 1 viagt 100}]
-set pullup [generate sky130_fd_pr__pfet_01v8 {w 0.6 l 20 nf 1 viagt 100}]
+set pullup [generate sky130_fd_pr__pfet_01v8_hvt {w 0.6 l 20 nf 1 viagt 100}]
 set discharge [generate sky130_fd_pr__pfet_01v8 {w 0.42 l 0.5 nf 1 viagt 100}]
 set switch_n [generate sky130_fd_pr__nfet_01v8_lvt {w 0.42 l 0.25 nf 1 viagb 100}]
 set switch_p [generate sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 0.35 nf 1 viagt 100}]
@@ -73,10 +75,11 @@ set switch_p_y 14.6
 set inverter_x 11.0
 set shunt_x 17.0
 set pair_x 24.0
+set rail_y 19.75
 
 # TRACKS
 dict for {net span} $tracks {
-    set extent [dict get {VSS {0.07 197.5} START {79.9 176.0} ENABLE {10.6 24.4} VBN {43.7 132.6} DISABLE {11.4 17.3}
+    set extent [dict get {VSS {0.07 197.5} START {68.5 112.0} ENABLE {10.6 24.4} VBN {43.7 132.6} DISABLE {11.4 17.3}
         NET {56.9 143.9} RAW {22.3 175.5}} $net]
     paint_box metal3 [lindex $extent 0] [lindex $span 0] [lindex $extent 1] [lindex $span 1]
 }
@@ -103,18 +106,18 @@ drop $left $y(5) VSS
 reach $diode_x [expr {$y(0) + 0.525}] RAW
 
 # UNIT ROW
-# Dummy, M2 to M5, M1, M6 to M9, dummy, then the start-up sinks M24 and M25. Left strips are
+# Dummy, M2 to M5, M1, M6 to M9, dummy, then the start-up sink M24. Left strips are
 # sources and right strips drains. The bottom gate bar carries VBN.
-set roles {dummy unit unit unit unit diode unit unit unit unit dummy sink sink}
-for {set i 0} {$i < 13} {incr i} {
+set roles {dummy unit unit unit unit diode unit unit unit unit dummy sink}
+for {set i 0} {$i < 12} {incr i} {
     set ux($i) [expr {$unit_left + 1.715 + 3.43 * $i}]
     place_at $unit unit$i $ux($i) $unit_y 1.715 1.785
 }
 set bar_low [expr {$unit_y - 1.39}]
 set bar_high [expr {$unit_y - 1.16}]
 paint_box metal1 [expr {$ux(1) - 0.98}] $bar_low [expr {$ux(9) + 0.98}] $bar_high
-paint_box metal1 [expr {$ux(11) - 0.98}] $bar_low [expr {$ux(12) + 0.98}] $bar_high
-foreach i {0 1 2 3 4 5 6 7 8 9 10 11 12} role $roles {
+paint_box metal1 [expr {$ux(11) - 0.98}] $bar_low [expr {$ux(11) + 0.98}] $bar_high
+foreach i {0 1 2 3 4 5 6 7 8 9 10 11} role $roles {
     set x $ux($i)
     set source [expr {$x - 1.145}]
     set drain [expr {$x + 1.145}]
@@ -145,7 +148,7 @@ foreach i {0 1 2 3 4 5 6 7 8 9 10 11 12} role $roles {
     }
 }
 # The rings' metal1 pieces stop 0.05 um apart at each abutment, so one bar joins them.
-paint_box metal1 [expr {$ux(0) - 1.69}] [expr {$unit_y - 1.90}] [expr {$ux(12) + 1.69}] [expr {$unit_y - 1.67}]
+paint_box metal1 [expr {$ux(0) - 1.69}] [expr {$unit_y - 1.90}] [expr {$ux(11) + 1.69}] [expr {$unit_y - 1.67}]
 # SOURCE along the top to R1, DRAIN along the bottom to the cascode.
 paint_box metal2 35.2 22.2 [expr {$ux(9) - 1.015}] 22.6
 paint_box metal2 [expr {$ux(1) + 1.015}] 15.2 [expr {$ux(9) + 1.275}] 15.6
@@ -174,16 +177,26 @@ drop $kick_x [expr {$kick_y - 0.485}] START
 via_at [expr {$kick_x - 0.645}] [expr {$kick_y - 0.995}]
 drop [expr {$kick_x - 0.645}] $kick_y VSS
 
+# KICK CAPACITOR C8
+# Over the unit row's right half, below the VREF band on metal4. The bottom plate rises on
+# metal3 to the VRAIL strip. The top plate drops on metal4 to the START track.
+set kicker_x 66.5
+set kicker_y 12.0
+place_cell $kicker C8 [expr {$kicker_x - 10.93}] [expr {$kicker_y - 2.7}] 0
+paint_box metal3 [expr {$kicker_x - 10.5}] [expr {$kicker_y + 2.6}] [expr {$kicker_x - 9.5}] 20.0
+set kick_drop_x [expr {$kicker_x + 3.5}]
+paint_box metal4 [expr {$kick_drop_x - 0.3}] 2.8 [expr {$kick_drop_x + 0.3}] [expr {$kicker_y - 2.0}]
+paint_box metal3 [expr {$kick_drop_x - 0.3}] 2.8 [expr {$kick_drop_x + 0.3}] 3.4
+contact via3 [expr {$kick_drop_x - 0.16}] 2.94 [expr {$kick_drop_x + 0.16}] 3.26
+
 # PMOS MIRROR AND PULL-UPS
-# Mirror row: dummy, M11, M10, M12, dummy. The pull-ups M20 to M23 stand above the first four
-# columns, their rings merged with the mirror's. Every signal leaves downwards to the tracks.
+# Mirror row: dummy, M11, M10, M12, dummy. The pull-up M20 stands above the first column,
+# its ring merged with the mirror's. Every signal leaves downwards to the tracks.
 for {set c 0} {$c < 5} {incr c} {
     set px($c) [expr {$pmos_left + 10.715 + 21.43 * $c}]
     place_at $mirror mirror$c $px($c) $mirror_y 10.715 3.33
 }
-for {set c 0} {$c < 4} {incr c} {
-    place_at $pullup M[expr {20 + $c}] $px($c) $pullup_y 10.715 1.13
-}
+place_at $pullup M20 $px(0) $pullup_y 10.715 1.13
 # Sources of M10 to M12 up to the shared ring, dummies tied whole to it.
 foreach c {1 2 3} {
     set x [expr {$px($c) - 10.145}]
@@ -199,24 +212,20 @@ foreach c {0 4} {
     paint_box metal1 [expr {$x - 0.3}] [expr {$mirror_y + 2.935}] [expr {$x + 0.3}] [expr {$mirror_y + 3.215}]
 }
 paint_box metal1 [expr {$px(0) - 10.69}] [expr {$mirror_y + 3.215}] [expr {$px(4) + 10.69}] [expr {$mirror_y + 3.445}]
-paint_box metal1 [expr {$px(0) - 10.69}] [expr {$pullup_y + 1.015}] [expr {$px(3) + 10.69}] [expr {$pullup_y + 1.245}]
+paint_box metal1 [expr {$px(0) - 10.69}] [expr {$pullup_y + 1.015}] [expr {$px(0) + 10.69}] [expr {$pullup_y + 1.245}]
 # NET on the bottom gate bar, joined to M10's drain.
 paint_box metal1 [expr {$px(1) - 9.98}] [expr {$mirror_y - 2.935}] [expr {$px(3) + 9.98}] [expr {$mirror_y - 2.705}]
 paint_box metal1 [expr {$px(2) + 10.03}] [expr {$mirror_y - 2.935}] [expr {$px(2) + 10.26}] [expr {$mirror_y - 2.5}]
 drop $px(2) [expr {$mirror_y - 2.82}] NET
-# VBN from M11's drain. RAW from M12's drain, continued up to the pull-ups' gate bar.
+# VBN from M11's drain, RAW from M12's drain.
 drop [expr {$px(1) + 10.145}] [expr {$mirror_y - 1.0}] VBN
-set raw_x [expr {$px(3) + 10.145}]
-via_at $raw_x [expr {$mirror_y - 1.0}]
-paint_box metal1 [expr {$px(0) - 9.98}] [expr {$pullup_y - 0.735}] [expr {$raw_x + 0.13}] [expr {$pullup_y - 0.505}]
-drop $raw_x [expr {$pullup_y - 0.62}] RAW
-# Pull-up chain from NET at M20's source to START at M23's drain.
-for {set c 0} {$c < 3} {incr c} {
-    paint_box metal1 [expr {$px($c) + 10.03}] [expr {$pullup_y - 0.3}] [expr {$px($c) + 11.40}] [expr {$pullup_y + 0.3}]
-}
+drop [expr {$px(3) + 10.145}] [expr {$mirror_y - 1.0}] RAW
+# M20's gate bar down to VSS through the left dummy's middle, its source to NET, its drain to START.
+paint_box metal1 [expr {$px(0) - 9.98}] [expr {$pullup_y - 0.735}] [expr {$px(0) + 9.98}] [expr {$pullup_y - 0.505}]
+drop $px(0) [expr {$pullup_y - 0.62}] VSS
 drop [expr {$px(0) - 10.145}] $pullup_y NET
-set start_x [expr {$px(3) + 10.68}]
-paint_box metal1 [expr {$px(3) + 10.03}] [expr {$pullup_y - 0.13}] [expr {$start_x + 0.13}] [expr {$pullup_y + 0.13}]
+set start_x [expr {$px(0) + 10.68}]
+paint_box metal1 [expr {$px(0) + 10.03}] [expr {$pullup_y - 0.13}] [expr {$start_x + 0.13}] [expr {$pullup_y + 0.13}]
 drop $start_x $pullup_y START
 
 # DISCHARGE DEVICE M27
@@ -230,12 +239,10 @@ paint_box metal1 [expr {$px(4) + 0.28}] [expr {$discharge_y + 0.21}] [expr {$px(
 paint_box metal1 [expr {$px(4) - 0.2}] [expr {$discharge_y + 0.645}] [expr {$px(4) + 0.2}] [expr {$discharge_y + 0.925}]
 
 # VRAIL RAIL
-# Over the rings of the pull-ups and M27, which carry the n-well of the whole PMOS group.
+# Over the rings of M20 and M27, which carry the n-well of the whole PMOS group.
 paint_box metal3 $pmos_left 18.0 [expr {$pmos_left + 107.15}] 20.0
-foreach x [list $px(0) $px(1) $px(2) $px(3)] {
-    via_at $x [expr {$pullup_y + 1.13}]
-    contact via2 [expr {$x - 0.14}] [expr {$pullup_y + 0.99}] [expr {$x + 0.14}] [expr {$pullup_y + 1.27}]
-}
+via_at $px(0) [expr {$pullup_y + 1.13}]
+contact via2 [expr {$px(0) - 0.14}] [expr {$pullup_y + 0.99}] [expr {$px(0) + 0.14}] [expr {$pullup_y + 1.27}]
 via_at $px(4) [expr {$discharge_y + 1.04}]
 contact via2 [expr {$px(4) - 0.14}] [expr {$discharge_y + 0.9}] [expr {$px(4) + 0.14}] [expr {$discharge_y + 1.18}]
 
@@ -292,15 +299,14 @@ paint_box metal4 [expr {$stub_x - 0.4}] [expr {$vref_low - 0.25}] [expr {$stub_x
 # ENABLE SWITCHES
 # Left of the diode stack, under the VREF band. Three columns, NMOS below and PMOS above:
 # the inverter M32 and M31, the shunt M30, and the switch pair M28 and M29.
-# M30 and M32 are the generated cell of M26.
-place_at $kick M32 $inverter_x $switch_y 1.215 0.995
+# M30 and M32 share one generated cell.
+place_at $switch M32 $inverter_x $switch_y 1.215 0.995
 place_at $inverter_p M31 $inverter_x $switch_p_y 1.215 1.04
-place_at $kick M30 $shunt_x $switch_y 1.215 0.995
+place_at $switch M30 $shunt_x $switch_y 1.215 0.995
 place_at $switch_n M28 $pair_x $switch_y 0.84 0.995
 place_at $switch_p M29 $pair_x $switch_p_y 0.89 1.04
 
 # A metal3 strip continues the VRAIL rail over the unit row to the two PMOS rings.
-set rail_y 19.75
 paint_box metal3 [expr {$inverter_x - 1.0}] 19.5 $pmos_left 20.0
 
 # Inverter: sources and rings on the left strips, DISABLE on the right strips, ENABLE through

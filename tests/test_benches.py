@@ -1,7 +1,7 @@
 import pytest
 
 from hagrect import spice
-from hagrect.benches import common, startup, wake
+from hagrect.benches import common, restart, startup, wake
 
 
 def test_output_error_adds_offset_and_ripple():
@@ -89,3 +89,35 @@ def test_rectifier_ties_each_well_to_its_hold_node():
     assert common.rectifier("RF_IN", "VRAIL") == ["xpump RF_IN VRAIL 0 N1 N2 N3 0 0 N2 VRAIL multiplier",
                                                   "xwells N1 N2 N3 0 0 N2 VRAIL 0 wells"]
     assert common.stage_voltages(1.4) == ".ic v(N1)=0.35 v(N2)=0.7 v(N3)=1.05"
+
+
+def test_wake_pump_source_gate_scales_the_current():
+    line = wake.pump_source([(0.0, 60e-6), (2.0, -5e-6)], gate="gate")
+    assert line.startswith("bpump 0 VRAIL i = v(gate) * max(pwl(v(VRAIL), 0, 6e-05, 2, -5e-06), 0)")
+
+
+def test_restart_rail_profile_known_answer():
+    profile = restart.rail_profile(100e-6)
+    times = [time for time, _ in profile]
+    assert [volts for _, volts in profile] == [0.0, 1.5, 1.5, 0.0, 0.0, 1.5]
+    # 10 us edges, collapse at 250 us, 100 us at zero, so the ramp ends at 370 us
+    assert times[3] == pytest.approx(260e-6)
+    assert times[4] == pytest.approx(360e-6)
+    assert times[-1] == pytest.approx(370e-6)
+    assert all(b > a for a, b in zip(times, times[1:]))
+
+
+@pytest.mark.parametrize("hold", [0.0, -20e-6, float("nan")])
+def test_restart_rail_profile_refuses_a_bad_hold(hold):
+    with pytest.raises(common.BenchError):
+        restart.rail_profile(hold)
+
+
+def test_setting_row_parameter_must_be_there(tmp_path):
+    base = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.5",
+            "SIGNOFF_TEMP": "27"}
+    assert common.Setting(base | {"SIGNOFF_HOLD_US": "20"}).number("HOLD_US") == 20.0
+    with pytest.raises(common.BenchError):
+        common.Setting(base).number("HOLD_US")
+    with pytest.raises(common.BenchError):
+        common.Setting(base | {"SIGNOFF_HOLD_US": "twenty"}).number("HOLD_US")

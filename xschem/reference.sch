@@ -303,60 +303,23 @@ T {W/L = 0.5/48 in series segments, the models stop at L = 20 um.
 This density puts VREF at 0.66 V, still rising about 1% from 27 to 70 C.
 A lower density flattens it but takes VREF below 0.65 V.} 700 -350 0 0 0.25 0.25 {}
 T {START-UP} 700 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -100 0 0 {name=M20
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 -100 0 0 {name=M20
 W=0.6
 L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 -130 0 1 {name=l89 sig_type=std_logic lab=NET}
-C {devices/lab_pin.sym} 720 -70 0 1 {name=l90 sig_type=std_logic lab=PULLUP1}
-C {devices/lab_pin.sym} 680 -100 0 0 {name=l91 sig_type=std_logic lab=RAW}
+C {devices/lab_pin.sym} 720 -70 0 1 {name=l90 sig_type=std_logic lab=START}
+C {devices/lab_pin.sym} 680 -100 0 0 {name=l91 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 -100 0 1 {name=l92 sig_type=std_logic lab=VRAIL}
-C {sky130_fd_pr/pfet_01v8.sym} 810 -100 0 0 {name=M21
-W=0.6
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 830 -130 0 1 {name=l93 sig_type=std_logic lab=PULLUP1}
-C {devices/lab_pin.sym} 830 -70 0 1 {name=l94 sig_type=std_logic lab=PULLUP2}
-C {devices/lab_pin.sym} 790 -100 0 0 {name=l95 sig_type=std_logic lab=RAW}
-C {devices/lab_pin.sym} 830 -100 0 1 {name=l96 sig_type=std_logic lab=VRAIL}
-C {sky130_fd_pr/pfet_01v8.sym} 920 -100 0 0 {name=M22
-W=0.6
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 940 -130 0 1 {name=l97 sig_type=std_logic lab=PULLUP2}
-C {devices/lab_pin.sym} 940 -70 0 1 {name=l98 sig_type=std_logic lab=PULLUP3}
-C {devices/lab_pin.sym} 900 -100 0 0 {name=l99 sig_type=std_logic lab=RAW}
-C {devices/lab_pin.sym} 940 -100 0 1 {name=l100 sig_type=std_logic lab=VRAIL}
-C {sky130_fd_pr/pfet_01v8.sym} 1030 -100 0 0 {name=M23
-W=0.6
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1050 -130 0 1 {name=l101 sig_type=std_logic lab=PULLUP3}
-C {devices/lab_pin.sym} 1050 -70 0 1 {name=l102 sig_type=std_logic lab=START}
-C {devices/lab_pin.sym} 1010 -100 0 0 {name=l103 sig_type=std_logic lab=RAW}
-C {devices/lab_pin.sym} 1050 -100 0 1 {name=l104 sig_type=std_logic lab=VRAIL}
-T {Weak pull-up fed from NET, not VRAIL. Once the mirror runs, NET sits
-a PMOS gate drop below the rail and the leg carries only picoamperes.} 700 -40 0 0 0.25 0.25 {}
+T {Pull-up fed from NET, gate on VSS. Once the mirror runs, NET sits a PMOS gate drop
+below the rail and the body effect holds the pull-up off. While the mirror is cut off, NET
+rides near the rail and the leg fires, whatever charge VBN and RAW keep from before.
+High threshold, because its leakage at 1.95 V and 70 C adds to M10's current.} 700 -40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 60 0 0 {name=M24
 W=2
 L=2
@@ -370,34 +333,30 @@ C {devices/lab_pin.sym} 720 30 0 1 {name=l105 sig_type=std_logic lab=START}
 C {devices/lab_pin.sym} 720 90 0 1 {name=l106 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 60 0 0 {name=l107 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 720 60 0 1 {name=l108 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 810 60 0 0 {name=M25
-W=2
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 830 30 0 1 {name=l109 sig_type=std_logic lab=START}
-C {devices/lab_pin.sym} 830 90 0 1 {name=l110 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 790 60 0 0 {name=l111 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 830 60 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {VBN units pull START low once running} 700 120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 60 0 0 {name=M26
+T {One VBN unit pulls START low once running. One unit, not two, so that the
+kick of C8 wins while VBN keeps part of its charge.} 700 120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 60 0 0 {name=M26
 W=0.42
 L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l113 sig_type=std_logic lab=NET}
 C {devices/lab_pin.sym} 1020 90 0 1 {name=l114 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 980 60 0 0 {name=l115 sig_type=std_logic lab=START}
 C {devices/lab_pin.sym} 1020 60 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {pulls the PMOS gates low while START is high} 960 120 0 0 0.25 0.25 {}
+T {pulls the PMOS gates low while START is high,
+low threshold so that a kick of 0.4 V starts it} 960 120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 60 0 0 {name=C8 model=cap_mim_m3_1 W=20 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 30 0 1 {name=l200 sig_type=std_logic lab=START}
+C {devices/lab_pin.sym} 1200 90 0 1 {name=l201 sig_type=std_logic lab=VRAIL}
+T {Kick capacitor, about 0.2 pF from the rail to START. A rail rising at 0.15 V/us
+kicks START above M26's threshold, while VBN left from before still holds M24
+partly on. A rail step of 0.3 V/us in operation lifts START by 0.17 V at most,
+because M24 then sinks the core's current.} 1160 120 0 0 0.25 0.25 {}
 T {SOFT START} -250 200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -250 300 0 0 {name=R5
 L=1010

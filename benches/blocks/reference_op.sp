@@ -20,7 +20,7 @@ op
 let vref = v(VREF)
 let unit_na = 1e9*@m.xreference.xm1.msky130_fd_pr__nfet_01v8[id]
 let supply_na = -1e9*i(vrail)
-let startup_pa = 1e12*@m.xreference.xm20.msky130_fd_pr__pfet_01v8[id]
+let startup_pa = 1e12*@m.xreference.xm20.msky130_fd_pr__pfet_01v8_hvt[id]
 echo "op_vref_v = $&vref"
 echo "op_vbn_unit_na = $&unit_na"
 echo "op_supply_na = $&supply_na"

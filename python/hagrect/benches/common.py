@@ -49,6 +49,7 @@ class Setting:
         self.iload = number("ILOAD", 0.0)
         if self.iload < 0:
             raise BenchError(f"the load current is negative: {self.iload}")
+        self.number = number
 
 
 def available_power(pav_dbm):

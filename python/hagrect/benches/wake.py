@@ -11,14 +11,18 @@ STEP = 0.5e-6
 BAND = (1.14, 1.26)
 
 
-def pump_source(curve):
-    """A current into VRAIL that follows the pump's measured curve, zero beyond its last point."""
+def pump_source(curve, gate=None):
+    """A current into VRAIL that follows the pump's measured curve, zero beyond its last point.
+
+    With a gate node, the current is scaled by that node's voltage, 1 V for RF on.
+    """
     rails = [rail for rail, _ in curve]
     if len(curve) < 2 or any(b <= a for a, b in zip(rails, rails[1:])) or \
             not all(math.isfinite(number) for pair in curve for number in pair):
         raise common.BenchError(f"the pump curve is not a rising list of finite points: {curve!r}")
     points = ", ".join(f"{rail:.4g}, {current:.6g}" for rail, current in curve)
-    return f"bpump 0 VRAIL i = max(pwl(v(VRAIL), {points}), 0)"
+    scale = f"v({gate}) * " if gate else ""
+    return f"bpump 0 VRAIL i = {scale}max(pwl(v(VRAIL), {points}), 0)"
 
 
 def wake(setting):
