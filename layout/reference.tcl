@@ -178,7 +178,7 @@ via_at [expr {$kick_x - 0.645}] [expr {$kick_y - 0.995}]
 drop [expr {$kick_x - 0.645}] $kick_y VSS
 
 # KICK CAPACITOR C8
-# Over the unit row's right half, below the VREF band on metal4. The bottom plate rises on
+# Below the unit row's right half, partly over the cascode. The bottom plate rises on
 # metal3 to the VRAIL strip. The top plate drops on metal4 to the START track.
 set kicker_x 66.5
 set kicker_y 12.0

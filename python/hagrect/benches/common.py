@@ -80,6 +80,13 @@ def front_end(code, **pins):
     return ["xdut " + " ".join(dut(code, **pins)) + " hagrect", PG_LOAD]
 
 
+def storage(iload):
+    """The rail's and the output's external capacitors, each behind an ammeter, and the load."""
+    return ["vrail_probe VRAIL rail_cap 0", "xrail rail_cap 0 storage_cap",
+            "vout_probe VOUT out_cap 0", "xout out_cap 0 storage_cap",
+            load_line(iload)]
+
+
 def head(setting, title):
     root = spice.root()
     return "\n".join([
@@ -234,9 +241,7 @@ def rf_deck(setting, code, rail, title, cycles=300, window=100, saves=(), contro
     lines = [head(setting, title),
              f"xsource RF_IN 0 rf_match pav_dbm={setting.pav_dbm}",
              *front_end(code),
-             "vrail_probe VRAIL rail_cap 0", "xrail rail_cap 0 storage_cap",
-             "vout_probe VOUT out_cap 0", "xout out_cap 0 storage_cap",
-             load_line(setting.iload),
+             *storage(setting.iload),
              f".ic v(VRAIL)={rail:.6g}",
              f".tran {PERIOD / STEPS_PER_PERIOD:.6g} {stop:.6g}",
              ".save v(VRAIL) v(VOUT) i(vrail_probe) i(vout_probe) v(xdut.vref) " + " ".join(saves),

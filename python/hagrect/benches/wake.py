@@ -32,9 +32,7 @@ def wake(setting):
     lines = [common.head(setting, "hagrect wake on the pump's current"),
              pump_source(curve),
              *common.front_end(code, rf="0", enable="EN"),
-             "vrail_probe VRAIL rail_cap 0", "xrail rail_cap 0 storage_cap",
-             "vout_probe VOUT out_cap 0", "xout out_cap 0 storage_cap",
-             common.load_line(setting.iload),
+             *common.storage(setting.iload),
 
              # ENABLE LATCH
              # The latch charges once the rail first passes 1.40 V and has no discharge path, so EN
