@@ -9,7 +9,8 @@ whether that test has run and gives its result. In rows R1 to U3 "the full run" 
 .ci/run in a fresh clone at commit 703541b. In it all six blocks were simulated from their
 extracted layouts and only the wells leaf from its schematic. Rows V1 to V6 cite "the burst run",
 the run of .ci/run in a fresh clone at commit 398b3f6 whose figures the README lists, with the
-monitor and the wells leaf from their schematics and the six other blocks extracted. Block decks are run by
+monitor and the wells leaf from their schematics and the six other blocks extracted. Row W1 cites the
+run of .ci/run in a fresh clone at commit 1d9d5a7, with the same views. Block decks are run by
 `make blocks`, at another corner by hand with the deck's corner lines changed.
 
 .. list-table::
@@ -326,6 +327,12 @@ monitor and the wells leaf from their schematics and the six other blocks extrac
      - PG's level against VOUT in the burst bench
      - Run. PG stays within 11 mV of VOUT at its highest over the burst bench's runs at -16 and -14
        dBm (`make bursts` at commit 34d7a1b, tt).
+   * - W1
+     - After a rail collapse VBN and RAW keep charge, and the start-up leg stays off for up to 1 ms.
+     - serious
+     - Pull-up gated from VSS, one VBN sink, MIM kick from the rail.
+     - restart row
+     - Run. At most 54.6 us, ss_cold.
 
 The same review raised three more items.
 

@@ -40,49 +40,52 @@ Below the continuous sensitivity the pump still charges the rail, only more slow
 
 The datasheet (doc/datasheet.md) gives the electrical characteristics, typical curves, trim table and layout for an integrator.
 
-Every figure below comes from one full run of .ci/run in a fresh clone with an empty HOME, at commit 398b3f6. In that run every configuration simulated the six drawn blocks (multiplier, clamp, reference, OTA, pass device and divider) from their extracted layouts (Magic, capacitance only), and the wells leaf and the monitor from their schematics. The Netlist column says which blocks each row's bench holds. Each cell gives the worst value at that corner over the row's conditions and mismatch samples. The chain, sensitivity, stress, startup, wake, pg_threshold, burst_sensitivity and burst figures are printed by the project's own command benches.
+Every figure below comes from one full run of .ci/run in a fresh clone with an empty HOME, at commit 1d9d5a7. In that run every configuration simulated the six drawn blocks (multiplier, clamp, reference, OTA, pass device and divider) from their extracted layouts (Magic, capacitance only), and the wells leaf and the monitor from their schematics. The Netlist column says which blocks each row's bench holds. Each cell gives the worst value at that corner over the row's conditions and mismatch samples. The chain, sensitivity, stress, startup, restart, wake, pg_threshold, burst_sensitivity and burst figures are printed by the project's own command benches.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | function_typical, output error at 0 dBm and 5 uA | at most 5% | 0.53% | not run | not run | six extracted, monitor | met |
 | function, the same at every corner | at most 5% | 0.53% | 0.17% | 0.57% | six extracted, monitor | met |
-| vout_error, -8 and +10 dBm, 0 and 10 uA, 8 mismatch samples | at most 5% | 1.15% | 1.12% | 2.02% | six extracted, monitor | met |
+| vout_error, -8 and +10 dBm, 0 and 10 uA, 8 mismatch samples | at most 5% | 1.82% | 1.39% | 1.75% | six extracted, monitor | met |
 | regulation, least available power for 1.35 V at 10 uA | at most -8 dBm | -12.25 dBm | -12.0 dBm | -12.5 dBm | six extracted, monitor | met |
 | stress, largest terminal-pair voltage at +10 dBm | at most 1.95 V | 1.725 V | 1.784 V | 1.649 V | six extracted, monitor | met |
 | efficiency, pump at -8 dBm into 1.40 V | at least 12% | 27.5% | 26.2% | 28.9% | multiplier extracted | met |
 | quiescent current at 1.40 V | at most 2 uA | 0.92 uA | not run | not run | six extracted, monitor | met |
-| phase_margin, regulator, 0 and 10 uA, 1.35 and 1.95 V | at least 50 deg | 66.5 deg | 62.4 deg | 70.3 deg | reference, OTA, pass device, divider extracted | met |
-| startup, 10 us ramp to 1.5 V, 0 and 10 uA | at most 200 us | 84.2 us | 101.9 us | 60.9 us | six extracted, monitor | met |
+| phase_margin, regulator, 0 and 10 uA, 1.35 and 1.95 V | at least 50 deg | 66.5 deg | 62.4 deg | 70.4 deg | reference, OTA, pass device, divider extracted | met |
+| startup, 10 us ramp to 1.5 V, 0 and 10 uA | at most 200 us | 77.4 us | 94.1 us | 54.8 us | six extracted, monitor | met |
 | model_agreement, model against transistors on sensitivity | at most 1.5 dB | 0.30 dB | 0.32 dB | 0.15 dB | six extracted, monitor | met |
 | efficiency_stretch | at least 20% | 27.5% | not run | not run | multiplier extracted | met (stretch) |
 | sensitivity_stretch | at most -12 dBm | -12.25 dBm | not run | not run | six extracted, monitor | met (stretch) |
 | clamp_phase_margin, 3 mA pump current | at least 50 deg | 61.7 deg | 59.1 deg | 64.1 deg | clamp, reference extracted | met |
 | clamp_phase_margin_light, eleven currents from 10 uA to 2 mA | at least 50 deg | 61.2 deg | 60.0 deg | 62.2 deg | clamp, reference extracted | met |
-| clamp_step, peak rail for a 3 mA step | at most 1.95 V | 1.790 V | 1.871 V | 1.678 V | clamp, reference extracted | met |
-| substrate_forward, largest forward bias of a substrate diffusion at +10 dBm | at most 0.3 V | 0.0043 V | 0.0059 V | 0.0050 V | six extracted, monitor | met |
-| wake, EN at 1.40 V on the pump's current at -8 dBm | at most 1 ms | 0.374 ms | 0.405 ms | 0.352 ms | six extracted, monitor | met |
-| burst_v_off, rail where the regulator turns off in burst mode, 8 samples | at least 1.27 V | 1.318 V | 1.360 V | 1.293 V | six extracted, monitor | met |
-| burst_clamp_at_v_on, clamp current where it turns on, 8 samples | at most 0.35 uA | 0.122 uA | 0.069 uA | 0.317 uA | six extracted, monitor | met |
-| burst_hysteresis, V_on - V_off, 8 samples | at least 60 mV | 115.8 mV | 120.5 mV | 113.9 mV | six extracted, monitor | met |
+| clamp_step, peak rail for a 3 mA step | at most 1.95 V | 1.790 V | 1.872 V | 1.679 V | clamp, reference extracted | met |
+| substrate_forward, largest forward bias of a substrate diffusion at +10 dBm | at most 0.3 V | 0.0170 V | 0.0231 V | 0.0175 V | six extracted, monitor | met |
+| wake, EN at 1.40 V on the pump's current at -8 dBm | at most 1 ms | 0.374 ms | 0.404 ms | 0.352 ms | six extracted, monitor | met |
+| restart, rail held at 0 V for 20 us to 2 ms, then the startup ramp, 0 and 10 uA | at most 200 us | 51.0 us | 54.6 us | 42.0 us | six extracted, monitor | met |
+| burst_v_off, rail where the regulator turns off in burst mode, 8 samples | at least 1.27 V | 1.316 V | 1.358 V | 1.289 V | six extracted, monitor | met |
+| burst_clamp_at_v_on, clamp current where it turns on, 8 samples | at most 0.35 uA | 0.114 uA | 0.064 uA | 0.300 uA | six extracted, monitor | met |
+| burst_hysteresis, V_on - V_off, 8 samples | at least 60 mV | 118.2 mV | 123.0 mV | 116.2 mV | six extracted, monitor | met |
 | enable_below_ready, sweep points below READY's trip with ENABLE or PG high, both modes | 0 | 0 | 0 | 0 | six extracted, monitor | met |
-| monitor_current, the monitor's largest current over the sweep | at most 150 nA | 60.2 nA | 49.3 nA | 114.1 nA | six extracted, monitor | met |
-| pg_threshold, PG's rise against the sample's regulated VOUT, codes 0, 15 and chosen, 8 samples | 96 to 98% | 97.21 to 97.90% | 97.22 to 98.41% | 97.22 to 97.85% | six extracted, monitor | open at ss_cold, code 15 |
+| monitor_current, the monitor's largest current over the sweep | at most 150 nA | 65.0 nA | 55.7 nA | 114.6 nA | six extracted, monitor | met |
+| pg_threshold, PG's rise against the sample's regulated VOUT, codes 0, 15 and chosen, 8 samples | 96 to 98% | 96.99 to 97.77% | 97.02 to 98.17% | 97.01 to 97.73% | six extracted, monitor | open at ss_cold, code 15 |
 | standby_current, burst mode, regulator off, 1.35 V rail | at most 0.5 uA | 0.220 uA | not run | not run | six extracted, monitor | met |
 | burst_sensitivity, pump's current at V_on above the standby and clamp current | at most -14 dBm | -17.22 dBm | -16.56 dBm | -17.44 dBm | six extracted, monitor | met |
 | burst_sensitivity_typical | at most -15 dBm | -17.22 dBm | not run | not run | six extracted, monitor | met |
 | burst_sensitivity_stretch | at most -16 dBm | -17.22 dBm | not run | not run | six extracted, monitor | met (stretch) |
 | burst_vout_max, largest VOUT over the burst run at -14 dBm | at most 1.26 V | 1.198 V | 1.202 V | 1.212 V | six extracted, monitor | met |
 | burst_vout_max_typical, the same at -16 dBm | at most 1.26 V | 1.198 V | not run | not run | six extracted, monitor | met |
-| burst_pg_vout_min, least VOUT while PG is high at -14 dBm | at least 1.14 V | 1.187 V | 1.192 V | 1.198 V | six extracted, monitor | met |
+| burst_pg_vout_min, least VOUT while PG is high at -14 dBm | at least 1.14 V | 1.188 V | 1.192 V | 1.199 V | six extracted, monitor | met |
 | burst_pg_vout_min_typical, the same at -16 dBm | at least 1.14 V | 1.187 V | not run | not run | six extracted, monitor | met |
 | burst_count, completed bursts at -14 dBm | at least 2 | 4 | 3 | 4 | six extracted, monitor | met |
 | burst_count_typical, the same at -16 dBm | at least 2 | 5 | not run | not run | six extracted, monitor | met |
 
 The rows from clamp_phase_margin on are the project's own. signoff's own table labels a row "met on the schematic" wherever its bench holds the wells leaf or the monitor. The loop deck holds the drawn reference, OTA, pass device and divider. Its least margin fell from 68.2 to 62.4 degrees when the OTA's input pair and mirror grew to cut its offset (note on the OTA's layout). The model's sensitivity is -12.55, -12.32 and -12.65 dBm at tt, ss_cold and ff_hot, below the transistors' at every corner. The same bench prints the reference's noise at VOUT as an estimate from .noise, 164, 148 and 188 uV rms from 10 Hz to 100 kHz.
 
-pg_threshold is open at ss_cold with trim code 15 alone, where 5 of 8 samples lie above 98%. Code 15 asks for 1.39 V from the row's 1.40 V rail, which the pass device cannot give at 0 C, so the share is taken against an output in dropout. signoff/pending holds the row with its best figure, and the note on the power-good threshold records three attempts. The burst figures at -14 dBm come from the pump's measured current at that corner fed into a 1 uF storage capacitor from empty (the burst bench), and the burst model's period lies within 1% of the bench's at tt and ff_hot and 14% above it at ss_cold, where the rail stack makes V_on late on a moving rail.
+The restart row came with the reference's new start-up leg (note on the reference's restart). On the old reference the same bench failed at every corner, and at ss_cold VOUT was not in band 1.2 ms after the ramp. The reference now has four transistors fewer and one MIM capacitor more, which moves the random draws of every mismatch sample. vout_error read 1.15, 1.12 and 2.02% in the run at 398b3f6, and its worst case now is a DC offset of tt's sample 7 at both input powers. The largest forward bias in the substrate is now at the reference's START node, which the kick capacitor ties to the rail's RF ripple. START swings 23 mV below VSS at ss_cold.
 
-All three planted faults are caught in the same run. The reference diode drawn with segments four times too short fails function_typical (7.13% at tt). The first hold capacitor drawn on N1 instead of N2 fails efficiency at every corner (-0.005% at tt), and moves the model's coupling share from 0.957 to 0.722 (see the note on the model's fault). The rail comparator's tap switches wired the wrong way round fail burst_hysteresis at every corner and sample (at most 0.4 mV): the comparator oscillates about tap 12, and the sweep deck stops at the first fall of ENABLE. The verdict of signoff/hagrect.toml is SIGNOFF OPEN, with layout_monitor and the pg_threshold row in signoff/pending.
+pg_threshold is open at ss_cold with trim code 15 alone, where 2 of 8 samples lie above 98%. Code 15 asks for 1.39 V from the row's 1.40 V rail, which the pass device cannot give at 0 C, so the share is taken against an output in dropout. signoff/pending holds the row with its best figure, and the note on the power-good threshold records three attempts. The burst figures at -14 dBm come from the pump's measured current at that corner fed into a 1 uF storage capacitor from empty (the burst bench), and the burst model's period lies within 1% of the bench's at tt and ff_hot and 14% above it at ss_cold, where the rail stack makes V_on late on a moving rail.
+
+All three planted faults are caught in the same run. The reference diode drawn with segments four times too short fails function_typical (7.13% at tt). The first hold capacitor drawn on N1 instead of N2 fails efficiency at every corner (-0.005% at tt), and moves the model's coupling share from 0.957 to 0.722 (see the note on the model's fault). The rail comparator's tap switches wired the wrong way round fail burst_hysteresis at every corner and sample (at most 0.5 mV): the comparator oscillates about tap 12, and the sweep deck stops at the first fall of ENABLE. The verdict of signoff/hagrect.toml is SIGNOFF OPEN, with layout_monitor and the pg_threshold row in signoff/pending.
 
 ### Passives crossing
 
@@ -99,7 +102,7 @@ signoff/crossing.toml holds the same blocks and benches at a corner of its own, 
 |---|---|---|---|---|---|---|---|
 | multiplier | 7346.9 um2 | signoff/multiplier.toml | pump efficiency at -8 dBm into 1.40 V, at least 12% | 27.5% | 26.2% | 28.9% | SIGNOFF PASS |
 | clamp | 9772.4 um2 | signoff/clamp.toml | step peak with VBN from a bench bias, at most 1.95 V | 1.787 V | 1.877 V | 1.662 V | SIGNOFF PASS |
-| reference | 14782 um2 | signoff/reference.toml | VREF drift from its 27 C value over 0 to 70 C, at most 1.2% | 0.91% | 0.91% | 1.02% | SIGNOFF PASS |
+| reference | 14782 um2 | signoff/reference.toml | VREF drift from its 27 C value over 0 to 70 C, at most 1.2% | 0.91% | 0.91% | 1.07% | SIGNOFF PASS |
 | ota | 1913.6 um2 | signoff/ota.toml | DC gain with the pass device's gate as load, at least 33 dB | 37.2 dB | 36.8 dB | 38.1 dB | SIGNOFF PASS |
 | pass | 48.6 um2 | signoff/pass.toml | dropout at 10 uA with the gate at 0.3 V, at most 0.15 V | 25 mV | 34 mV | 12 mV | SIGNOFF PASS |
 | divider | 6113.1 um2 | signoff/divider.toml | step between codes 8 and 9, 1.0 to 2.0% | 1.51% | 1.51% | 1.50% | SIGNOFF PASS |
@@ -118,16 +121,20 @@ The external L-match is 111.3 nH (series resistance for Q = 40) and 115.9 fF. It
 | the monitor's sweep deck, one run, same run | | 16 to 32 s |
 | CI wall time of .ci/run on 8 cores, at a58013a on an idle machine | 30 min | 2409 s, unmet |
 | the same at 398b3f6, with `make bursts` on two more cores for part of it | 30 min | 2443 s, unmet |
+| the same at 1d9d5a7, with a few short block decks beside it | 30 min | 2068 s, unmet |
 | signoff/hagrect.toml and signoff/crossing.toml in the run at a58013a, side by side | | 2370 s and 801 s |
+| the same in the run at 1d9d5a7 | | 2030 s and 697 s |
 | each analog configuration in the run at a58013a | 2 min | 4 to 8 s |
 
-In that run 16 of 99 chain runs needed one RF run, 52 needed two, 29 needed three and 2 needed four. The run at a58013a differs from the one at 398b3f6 only in the wake bench, which failed there because it checked VREF while the soft-start filter was still empty at EN's rise, and in one printed figure of the burst bench. CI misses its 30 minutes. Every RF run of the whole front end takes about twice as long as before the monitor was added (17.3 s in the run at 703541b), and the 99 chain runs of function and vout_error take about 26 minutes of the run's wall time on 8 cores. The crossing now runs beside signoff/hagrect.toml. We did not shorten the chain's, the sensitivity bench's or the stress bench's searches in this step.
+In the run at a58013a 16 of 99 chain runs needed one RF run, 52 needed two, 29 needed three and 2 needed four, and in the run at 1d9d5a7 17, 57, 24 and 1. The run at a58013a differs from the one at 398b3f6 only in the wake bench, which failed there because it checked VREF while the soft-start filter was still empty at EN's rise, and in one printed figure of the burst bench. CI misses its 30 minutes. Every RF run of the whole front end takes about twice as long as before the monitor was added (17.3 s in the run at 703541b), and the 99 chain runs of function and vout_error take about 26 minutes of the run's wall time on 8 cores. The crossing now runs beside signoff/hagrect.toml. We did not shorten the chain's, the sensitivity bench's or the stress bench's searches in this step.
 
 ## How the RF benches work
 
 The chain bench chooses the trim code at 27 C, with no mismatch, a 1.40 V rail and a 5 uA load, and holds it for the row. It estimates the rail's equilibrium from two short pump runs with the rail held and from the front end's DC consumption against the rail. It then starts the whole circuit from its DC operating point at that rail, with the RF off, and runs 300 carrier cycles (333 ns). The figure is the DC deviation of VOUT from 1.20 V plus the peak ripple over the last 100 cycles. A run whose rail or pass current is not steady prints no figure, and the bench moves the starting rail by a secant step and runs again.
 
-300 cycles cannot show the regulator moving. The output capacitor holds VOUT for microseconds, so every RF run reads steady at VOUT because it starts from the regulator's own operating point. The accuracy therefore comes from that operating point, and the RF run adds only the ripple and the rail's current balance. Start-up, wake and the loop's phase margin are judged by their own benches.
+300 cycles cannot show the regulator moving. The output capacitor holds VOUT for microseconds, so every RF run reads steady at VOUT because it starts from the regulator's own operating point. The accuracy therefore comes from that operating point, and the RF run adds only the ripple and the rail's current balance. Start-up, restart, wake and the loop's phase margin are judged by their own benches.
+
+The restart bench brings the rail into regulation from zero as the startup bench does, takes it to 0 V in 10 us at 250 us, holds it there for the row's time and ramps it back to 1.5 V in 10 us. It prints the time from the ramp's end until VOUT stays within 1.14 to 1.26 V and the largest VOUT after the ramp. The fade bench feeds the rail from empty with the pump's measured current at +10 dBm, as the wake bench does, switches that current off for 5 ms from 1 ms on, and prints the same two figures after RF returns, with the rail's least voltage during the fade. It has no row and runs in `make fades`.
 
 The sensitivity and stress benches start from the same kind of operating point. The quiescent and loop decks are plain decks and cannot run the trim search, so they take trim code 8, the middle of the range, and the table above gives their figures at that code. A deck run with `--at code=N` takes another code. At the codes that the chain chooses at 0 dBm and 5 uA (9 at tt, 7 at ss_cold, 11 at ff_hot), the quiescent current is 0.932 uA (`signoff sim signoff/hagrect.toml quiescent --corner tt --at code=9`, six blocks extracted and the monitor from its schematic, at commit 34d7a1b). The least phase margins over code 8 and the chosen code are 66.5, 62.0 and 70.3 degrees (`signoff sim signoff/hagrect.toml loop --corner CORNER --at code=8,N`, reference, OTA, pass device and divider extracted, at the same commit).
 
@@ -151,8 +158,9 @@ python/hagrect/model.py predicts the rail and the pump efficiency against availa
     make curves                                # start-up, wake, clamp current, reference noise and output against load
     make montecarlo                            # DC output error after trim, 100 mismatch samples a corner
     make bursts                                # burst period and duty cycle against input power, model and transistors
+    make fades                                 # RF lost for 5 ms and back at +10 dBm, at each corner
 
-`make netlist` netlists the eight leaves from xschem/ into build/xschem/. `make layout` runs the Magic scripts in layout/ and writes the six blocks' .mag and .gds files into build/layout/. `make pictures` renders them to doc/layout/. `make blocks` runs the block decks in benches/blocks/ at the corner each names and prints their figures. The last five targets run outside CI on two cores, keep their runs under build/, and write their tables and pictures into doc/datasheet/, failures included. Their results are in the datasheet and in the notes on crossings, sweeps and the Monte Carlo runs. The model side of the sweeps alone is rerun by `make sweeps SOURCES=model`.
+`make netlist` netlists the eight leaves from xschem/ into build/xschem/. `make layout` runs the Magic scripts in layout/ and writes the six blocks' .mag and .gds files into build/layout/. `make pictures` renders them to doc/layout/. `make blocks` runs the block decks in benches/blocks/ at the corner each names and prints their figures. `make crossings`, `make sweeps`, `make curves`, `make montecarlo` and `make bursts` run outside CI on two cores, keep their runs under build/, and write their tables and pictures into doc/datasheet/, failures included. Their results are in the datasheet and in the notes on crossings, sweeps and the Monte Carlo runs. The model side of the sweeps alone is rerun by `make sweeps SOURCES=model`. `make fades` runs the fade bench at the three corners on three cores and writes its printout to build/fades/fades.txt, whose figures the datasheet gives.
 
 The project needs `signoff` (the project's sign-off command), ngspice, xschem, Magic, GNU make, Python 3 with pytest, and the sky130A kit under $PDK_ROOT. `make pictures` also needs KLayout, and `make sweeps`, `make curves`, `make montecarlo` and `make bursts` need matplotlib for Python 3, which CI does not use. .ci/run checks for each tool that CI uses, installs pytest when it is missing, builds the netlists and layouts, and then calls `make test`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending, which CI prints.
 

@@ -72,12 +72,12 @@ The match was tuned once on the extracted multiplier at tt, at the sensitivity p
 
 ## Electrical characteristics
 
-Every figure in this table comes from one run of .ci/run in a fresh clone with an empty HOME at commit 398b3f6 ("CI"), unless the Source column names another run. In it every configuration simulated the six drawn blocks from their extracted layouts (Magic, capacitance only), and the wells leaf and the monitor from their schematics. Rows from runs at commit 703541b predate the monitor and the larger OTA input pair. The three corners are tt (1.40 V, 27 C), ss_cold (ss, 1.35 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.95 V, 70 C, low resistors and capacitors). Typ is the tt figure. Min and Max are the least and largest over the three corners. Each corner's figure is the worst over the row's conditions and mismatch samples.
+Every figure in this table comes from one run of .ci/run in a fresh clone with an empty HOME at commit 1d9d5a7 ("CI"), unless the Source column names another run. In it every configuration simulated the six drawn blocks from their extracted layouts (Magic, capacitance only), and the wells leaf and the monitor from their schematics. Rows from runs at commit 703541b predate the monitor and the larger OTA input pair, and rows from runs at 34d7a1b and 703541b predate the reference's present start-up leg. The three corners are tt (1.40 V, 27 C), ss_cold (ss, 1.35 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.95 V, 70 C, low resistors and capacitors). Typ is the tt figure. Min and Max are the least and largest over the three corners. Each corner's figure is the worst over the row's conditions and mismatch samples.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | output error, DC deviation plus peak ripple | 0 dBm, 5 uA | 0.17 | 0.53 | 0.57 | % | CI, chain, extracted |
-| output error after trim | -8 and +10 dBm, 0 and 10 uA, 8 mismatch samples | 1.12 | 1.15 | 2.02 | % | CI, chain, extracted |
+| output error after trim | -8 and +10 dBm, 0 and 10 uA, 8 mismatch samples | 1.39 | 1.82 | 1.82 | % | CI, chain, extracted |
 | DC output error, mean plus 3 sigma | 1.35 and 1.95 V, 0 and 10 uA, 100 mismatch samples | 2.20 | 2.33 | 3.76 | % | `make montecarlo` at 703541b, extracted |
 | least available power for a 1.35 V rail | 10 uA load | -12.5 | -12.25 | -12.0 | dBm | CI, sensitivity, extracted |
 | least available power for a 1.35 V rail | 10 uA load | -12.65 | -12.55 | -12.32 | dBm | CI, sensitivity, model |
@@ -86,23 +86,28 @@ Every figure in this table comes from one run of .ci/run in a fresh clone with a
 | pump efficiency, rail held at 1.40 V | -10 dBm, tt and ss_cold | 26.8 | 28.7 | 28.7 | % | `make sweeps` at 703541b, extracted |
 | rail | +10 dBm, 10 uA, tt and ss_cold | 1.686 | 1.686 | 1.770 | V | `make sweeps` at 703541b, extracted |
 | largest voltage across a terminal pair of any device | +10 dBm, no load | 1.649 | 1.725 | 1.784 | V | CI, stress, extracted |
-| largest forward bias of a diffusion in the substrate | +10 dBm, no load | 0.0043 | 0.0043 | 0.0059 | V | CI, stress, extracted |
-| quiescent current of clamp, reference, monitor and regulator | 1.40 V rail, trim code 8 | | 0.920 | | uA | CI, quiescent, extracted |
+| largest forward bias of a diffusion in the substrate | +10 dBm, no load | 0.0170 | 0.0170 | 0.0231 | V | CI, stress, extracted |
+| quiescent current of clamp, reference, monitor and regulator | 1.40 V rail, trim code 8 | | 0.924 | | uA | CI, quiescent, extracted |
 | quiescent current of clamp, reference, monitor and regulator | 1.40 V rail, trim code 9 | | 0.932 | | uA | `signoff sim signoff/hagrect.toml quiescent --corner tt --at code=9` at 34d7a1b, extracted |
-| VREF drift from its 27 C value, reference alone | 0 to 70 C | 0.91 | 0.91 | 1.02 | % | CI, reference_temp, extracted |
-| regulator phase margin | 0 and 10 uA, 1.35 and 1.95 V rail, trim code 8 | 62.4 | 66.5 | 70.3 | deg | CI, loop, extracted |
+| VREF drift from its 27 C value, reference alone | 0 to 70 C | 0.91 | 0.91 | 1.07 | % | CI, reference_temp, extracted |
+| regulator phase margin | 0 and 10 uA, 1.35 and 1.95 V rail, trim code 8 | 62.4 | 66.5 | 70.4 | deg | CI, loop, extracted |
 | pass device dropout, gate at 0.3 V | 10 uA | 12 | 25 | 34 | mV | CI, pass_dropout_alone, extracted |
-| start-up, 10 us rail ramp to 1.5 V until VOUT stays in 1.14 to 1.26 V | 0 and 10 uA | 60.9 | 84.2 | 101.9 | us | CI, startup, extracted |
-| wake, EN at 1.40 V on the pump's current until VOUT stays in band | -8 dBm, 0 and 10 uA | 0.352 | 0.374 | 0.405 | ms | CI, wake, extracted |
+| start-up, 10 us rail ramp to 1.5 V until VOUT stays in 1.14 to 1.26 V | 0 and 10 uA | 54.8 | 77.4 | 94.1 | us | CI, startup, extracted |
+| restart, rail from regulation to 0 V, held 20 us to 2 ms, then the same ramp, until VOUT stays in band | 0 and 10 uA | 42.0 | 51.0 | 54.6 | us | CI, restart, extracted |
+| RF fade, +10 dBm lost for 5 ms, from RF's return until VOUT stays in band | 10 uA | 51.6 | 74.5 | 81.1 | us | `make fades` at 8f66ac8, extracted |
+| RF fade, largest VOUT after RF returns | 10 uA | 1.193 | 1.193 | 1.206 | V | `make fades` at 8f66ac8, extracted |
+| wake, EN at 1.40 V on the pump's current until VOUT stays in band | -8 dBm, 0 and 10 uA | 0.352 | 0.374 | 0.404 | ms | CI, wake, extracted |
 | clamp loop phase margin | 3 mA pump current | 59.1 | 61.7 | 64.1 | deg | CI, clamp_loop, extracted |
 | clamp loop phase margin | 10 uA to 2 mA, eleven currents | 60.0 | 61.2 | 62.2 | deg | CI, clamp_loop, extracted |
-| peak rail for a 0 to 3 mA pump step, no RF | 10 nF rail | 1.678 | 1.790 | 1.871 | V | CI, clamp_step, extracted |
+| peak rail for a 0 to 3 mA pump step, no RF | 10 nF rail | 1.679 | 1.790 | 1.872 | V | CI, clamp_step, extracted |
 | peak rail for a 0 to 3 mA pump step, no RF | ss transistors, low resistors and capacitors, 0 C | | 1.913 | | V | CI, crossing, extracted |
 | clamp current | 1.45 V rail, DC | 0.035 | 0.103 | 0.348 | uA | `make curves` at 703541b, extracted |
 | rail at 1 mA of clamp current | DC | 1.580 | 1.692 | 1.775 | V | `make curves` at 703541b, extracted |
 | reference noise at VOUT, estimate | 10 Hz to 100 kHz, trim code of the corner | 148 | 164 | 188 | uV rms | CI, sensitivity, extracted |
 
 - The quiescent row of the specification is held at tt alone, so it has no Min or Max. The trim code chosen at tt is 9.
+- The reference starts itself from whatever charge a collapse of the rail leaves in it, so a rail that returns from 0 V and an RF fade bring VOUT back to its band within the start-up row's time, without overshoot. During the fade the rail falls to 0.42, 0.52 and 0.67 V at tt, ss_cold and ff_hot, and VOUT follows it down under its load. The fade rows take the pump as its measured current against the rail, which leaves out the pump's own recovery after a fade.
+- The largest substrate forward bias lies at the reference's START node, which the kick capacitor from the rail ties to the rail's RF ripple.
 - The loop deck holds the reference, OTA, pass device and divider, all extracted. The least margin was 68.2 degrees before the OTA's input pair and mirror grew to four units a side (CI run at commit 703541b).
 - The crossing row's figure is the typical column's only because it has one corner, the crossing of slow transistors with low resistors and capacitors, where the clamp comes closest to its limit.
 - The noise figure is VREF's integrated noise from a .noise run of the front end at a 1.40 V rail times the divider's DC gain (1.76 to 1.88). It leaves out the OTA's and divider's own noise and the loop's response, and it says so where the sensitivity bench prints it. The reference's poly resistors give 23 to 25% of VREF's noise power, which shows that they make noise in the simulator.
@@ -118,19 +123,19 @@ The monitor holds three parts at transistor level:
 
 Each turn-on empties and refills the reference's soft-start filter, so VOUT rises as at power-up.
 
-Thresholds from the CI run at commit 398b3f6, the monitor from its schematic and the six other blocks extracted. Min and Max are taken over the three corners and 8 mismatch samples, and Typ is tt without mismatch. PG's Typ is the chosen code at tt without mismatch (`signoff sim signoff/hagrect.toml pg_threshold --corner tt --at code=-1 --samples 0` at 34d7a1b), which the CI rows do not run. The rail is swept at 0.05 V/s with a 10 uA load.
+Thresholds from the CI run at commit 1d9d5a7, the monitor from its schematic and the six other blocks extracted. Min and Max are taken over the three corners and 8 mismatch samples, and Typ is tt without mismatch. PG's Typ is the chosen code at tt without mismatch (`signoff sim signoff/hagrect.toml pg_threshold --corner tt --at code=-1 --samples 0` at 34d7a1b), which the CI rows do not run. The rail is swept at 0.05 V/s with a 10 uA load.
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| V_on, rail at which the regulator turns on | rising rail | 1.407 | 1.448 | 1.517 | V |
-| V_off, rail at which it turns off | falling rail | 1.293 | 1.328 | 1.392 | V |
-| hysteresis V_on - V_off | | 113.9 | 120.7 | 126.1 | mV |
-| rail-ready trip | rising rail | 1.157 | 1.190 | 1.248 | V |
-| rail-ready trip | falling rail | 1.102 | 1.158 | 1.247 | V |
-| clamp current at V_on | | 0.047 | 0.101 | 0.317 | uA |
-| monitor current, largest over the sweep | from VRAIL and VOUT | | 60.2 | 124.1 | nA |
+| V_on, rail at which the regulator turns on | rising rail | 1.406 | 1.448 | 1.513 | V |
+| V_off, rail at which it turns off | falling rail | 1.289 | 1.328 | 1.389 | V |
+| hysteresis V_on - V_off | | 116.2 | 120.6 | 127.9 | mV |
+| rail-ready trip | rising rail | 1.169 | 1.190 | 1.248 | V |
+| rail-ready trip | falling rail | 1.109 | 1.158 | 1.247 | V |
+| clamp current at V_on | | 0.049 | 0.101 | 0.300 | uA |
+| monitor current, largest over the sweep | from VRAIL and VOUT | | 65.0 | 118.0 | nA |
 | standby current, regulator off | 1.35 V rail, tt | | 0.220 | | uA |
-| PG's rising threshold against the sample's regulated VOUT | 1.40 V rail, 5 uA, codes 0, 15 and the chosen code | 97.21 | 97.46 | 98.41 | % |
+| PG's rising threshold against the sample's regulated VOUT | 1.40 V rail, 5 uA, codes 0, 15 and the chosen code | 96.99 | 97.46 | 98.17 | % |
 | least available power for bursts | pump's current at V_on above the standby current | -17.44 | -17.22 | -16.56 | dBm |
 
 - PG's threshold exceeds 98% only at ss_cold with code 15, where the 1.40 V rail cannot hold the 1.39 V that code 15 asks for (note on the power-good threshold).
@@ -150,11 +155,11 @@ Each turn-on charges the 10 nF on VOUT by up to 12 nC, which would take 1.2 V of
 |---|---|---|---|---|
 | completed bursts in the run | 4 | 3 | 4 | 5 |
 | first turn-on from an empty rail | 163 ms | 215 ms | 139 ms | 396 ms |
-| period | 46.1 ms | 69.3 ms | 46.2 ms | 96.3 ms |
-| burst length | 24.3 ms | 32.4 ms | 28.2 ms | 12.8 ms |
+| period | 46.1 ms | 69.3 ms | 46.1 ms | 96.3 ms |
+| burst length | 24.3 ms | 32.4 ms | 28.1 ms | 12.8 ms |
 | largest VOUT | 1.198 V | 1.202 V | 1.212 V | 1.198 V |
-| least VOUT while PG is high | 1.187 V | 1.192 V | 1.198 V | 1.187 V |
-| model's period | 46.2 ms | 79.0 ms | 46.2 ms | 97.3 ms |
+| least VOUT while PG is high | 1.188 V | 1.192 V | 1.199 V | 1.187 V |
+| model's period | 46.2 ms | 79.0 ms | 45.6 ms | 97.3 ms |
 
 The burst model gives the period and the duty cycle against available power from the pump's measured current against the rail, V_on, V_off, the standby current and a 10 uA load. The burst bench's figures at -16 and -14 dBm stand beside it, and the lower panel shows the burst bench's run at -16 dBm from an empty rail with PG (`make bursts` at commit 34d7a1b, tt, six blocks extracted and the monitor from its schematic, doc/datasheet/bursts.csv and burst_wave.csv):
 
@@ -205,7 +210,7 @@ DC output error after trim for 100 mismatch samples at each corner, extracted (`
 
 ## Trim table
 
-The trim search sets each code in turn at 27 C, with no mismatch, a 1.40 V rail and a 5 uA load, and chooses the code whose VOUT lies nearest 1.20 V for each process corner. The code is then held across supply, temperature and mismatch. VOUT in V at each code, from the sensitivity bench's trim search in the CI run at commit 398b3f6, with the six drawn blocks extracted and the monitor from its schematic (chosen codes in bold):
+The trim search sets each code in turn at 27 C, with no mismatch, a 1.40 V rail and a 5 uA load, and chooses the code whose VOUT lies nearest 1.20 V for each process corner. The code is then held across supply, temperature and mismatch. VOUT in V at each code, from the sensitivity bench's trim search in the CI run at commit 1d9d5a7, with the six drawn blocks extracted and the monitor from its schematic (chosen codes in bold):
 
 | Code | TRIM3..0 | tt | ss | ff |
 |---|---|---|---|---|
@@ -230,13 +235,13 @@ The step between codes grows from 1.0% into code 1 to 2.1% into code 15 (tt), so
 
 ## Layout
 
-Each of the six blocks is drawn by a short Magic Tcl script in layout/ with the kit's generators, and the scripts share one file of drawing procedures. Every block passes the KLayout and Magic DRC decks with zero errors and matches its schematic in LVS in CI. The areas are the lvs figure CELL.area_um2 of the CI run at commit 398b3f6. The monitor is not drawn yet.
+Each of the six blocks is drawn by a short Magic Tcl script in layout/ with the kit's generators, and the scripts share one file of drawing procedures. Every block passes the KLayout and Magic DRC decks with zero errors and matches its schematic in LVS in CI. The areas are the lvs figure CELL.area_um2 of the CI run at commit 1d9d5a7. The monitor is not drawn yet.
 
 | Block | Area | Matching and notes |
 |---|---|---|
 | multiplier | 7346.9 um2 | four identical diodes in one orientation. D1 in a deep n-well on VSS with its p-well on VSS, D2 in one on N2, D3 and D4 in one on VRAIL, each well and D1's p-well a port (PW1, DNW1, DNW2, DNW4) tied at the top level. C1 and C3 mirrored about the RF feed. |
 | clamp | 9772.4 um2 | shunt of 30 fingers of 10 um, the stack PMOS and mirror units in one row with dummies, the sink units together, one res_high_po bank for the lead and the pull-down, six 1 pF MIM units |
-| reference | 14782 um2 | the 1 and 8 units in one row (4, 1, 4) with dummies, the PMOS mirror in one row with dummies, the six diode segments side by side, R1 in eight strips side by side, the soft-start string folded into 48 strips of one length |
+| reference | 14782 um2 | the 1 and 8 units in one row (4, 1, 4) with dummies, the PMOS mirror in one row with dummies, the six diode segments side by side, R1 in eight strips side by side, the soft-start string folded into 48 strips of one length, the start-up leg's 0.2 pF MIM kick capacitor below the unit row |
 | ota | 1913.6 um2 | input pair and mirror pair each of four units a side, interdigitated ABBAABBA with dummies, the eight tail units together |
 | pass | 48.6 um2 | one pfet_01v8_lvt of four fingers with its gate contacted at both ends, the EN pull-up beside it |
 | divider | 6113.1 um2 | one array of 61 strips of 70 um in one orientation, a dummy at each end, the upper and lower legs interleaved about the trim strips at the centre, the power-good leg's five strips beside the array, the switches in a row below |

@@ -39,6 +39,13 @@ Each attempt ran the whole front end in ad-hoc decks made from the restart and f
 - C8 is a cap_mim_m3_1 of 20 x 5 um, about 0.2 pF from the rail to START. A rail rising at 0.15 V/us kicks START past M26's threshold while a VBN left at 0.45 V still holds M24 partly on. A 0.3 V/us rail step in operation lifts START by 0.17 V at most (ss_cold, the extracted reference in an ad-hoc deck of the whole front end), which leaves M26 off.
 - In the lumped-load decks the kick needed at least 36 um2 of MIM (6 x 6 um) at ss_cold and tt with a 20 us hold. At 25 um2 the tt case took 51 us. An nfet_01v8_lvt of W 12 and L 2 with its gate on the rail also worked, but with two VBN units it did not fire in that case.
 
-The layout puts C8 over the unit row's right half, below the VREF band on metal4. Its bottom plate rises on metal3 to the VRAIL strip and its top plate drops on metal4 to the START track.
+The layout puts C8 below the unit row's right half, partly over the cascode and clear of the VREF band on metal4. Its bottom plate rises on metal3 to the VRAIL strip and its top plate drops on metal4 to the START track.
 
-The fix leaves VREF at 1.35 and 1.5 V within 0.02 mV of its old value at every corner (schematic operating points in the same ad-hoc decks). M20 leaks 0.11 nA from NET at ff_hot and a 1.95 V rail, and the reference_temp drift at ff_hot rose from 1.02 to 1.07% (signoff/reference.toml, extracted). The figures after the fix are in the README's results and in the datasheet.
+The fix leaves VREF at 1.35 and 1.5 V within 0.02 mV of its old value at every corner (schematic operating points in the same ad-hoc decks). M20 leaks 0.11 nA from NET at ff_hot and a 1.95 V rail, and the reference_temp drift at ff_hot rose from 1.02 to 1.07% (signoff/reference.toml in the CI run at 1d9d5a7, extracted). RAW now dips deeper while the soft-start filter fills after ENABLE rises, 44.1% instead of 35.2% at tt, because the old pull-up, gated by RAW, drew extra mirror current from NET while RAW was low (note on the reference's layout).
+
+| After the fix, extracted | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| restart row, worst over holds and loads (CI run at 1d9d5a7) | 51.0 us | 54.6 us | 42.0 us |
+| RF fade, time until VOUT stays in band after RF returns (`make fades` at 8f66ac8) | 74.5 us | 81.1 us | 51.6 us |
+| RF fade, largest VOUT after RF returns (same run) | 1.193 V | 1.197 V | 1.206 V |
+
