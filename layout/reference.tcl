@@ -185,9 +185,11 @@ set kicker_y 12.0
 place_cell $kicker C8 [expr {$kicker_x - 10.93}] [expr {$kicker_y - 2.7}] 0
 paint_box metal3 [expr {$kicker_x - 10.5}] [expr {$kicker_y + 2.6}] [expr {$kicker_x - 9.5}] 20.0
 set kick_drop_x [expr {$kicker_x + 3.5}]
-paint_box metal4 [expr {$kick_drop_x - 0.3}] 2.8 [expr {$kick_drop_x + 0.3}] [expr {$kicker_y - 2.0}]
-paint_box metal3 [expr {$kick_drop_x - 0.3}] 2.8 [expr {$kick_drop_x + 0.3}] 3.4
-contact via3 [expr {$kick_drop_x - 0.16}] 2.94 [expr {$kick_drop_x + 0.16}] 3.26
+lassign [dict get $tracks START] start_low start_high
+set start_middle [expr {($start_low + $start_high) / 2.0}]
+paint_box metal4 [expr {$kick_drop_x - 0.3}] [expr {$start_middle - 0.3}] [expr {$kick_drop_x + 0.3}] [expr {$kicker_y - 2.0}]
+paint_box metal3 [expr {$kick_drop_x - 0.3}] [expr {$start_middle - 0.3}] [expr {$kick_drop_x + 0.3}] [expr {$start_middle + 0.3}]
+contact via3 [expr {$kick_drop_x - 0.16}] [expr {$start_middle - 0.16}] [expr {$kick_drop_x + 0.16}] [expr {$start_middle + 0.16}]
 
 # PMOS MIRROR AND PULL-UPS
 # Mirror row: dummy, M11, M10, M12, dummy. The pull-up M20 stands above the first column,
